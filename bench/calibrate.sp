@@ -1,0 +1,116 @@
+rawl calibration against the 240 ohm reference
+
+.include "$ROOT/spice/rawl_analog.spice"
+
+.param rzq=240
+
+* supplies, driver units on their own
+vovdd ovdd 0 {vdd}
+vdrv vdrv 0 {vdd}
+
+* clock and controls through 50 ohm, 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclk clk_source clk 50
+vrst rst_source 0 pwl(0 0 150n 0 151n {vdd})
+rrst rst_source rst_n 50
+vstart start_source 0 pwl(0 0 520n 0 521n {vdd})
+rstart start_source start 50
+
+* input load of the logic's pins
+cclk clk 0 5f
+crst rst_n 0 3f
+cstart start 0 3f
+
+* reference, pad and board
+rzq zq 0 {rzq}
+cpad zq 0 2p
+cboard zq 0 1p
+
+* macro
+xrawl ovdd 0 zq clk cmp_en sense_pu sense_pd
++ pua_on6 pua_on5 pua_on4 pua_on3 pua_on2 pua_on1 pua_on0
++ pub_on6 pub_on5 pub_on4 pub_on3 pub_on2 pub_on1 pub_on0
++ pdn_on6 pdn_on5 pdn_on4 pdn_on3 pdn_on2 pdn_on1 pdn_on0
++ cmp rawl_analog
+
+* state machine
+* d_cosim lists each vector MSB first, so clk and pua_on0 come last
+.model fsm d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/rawl_cosim.vvp"]
+.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
+.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+
+alogic [cmp start rst_n clk] [cmp_d start_d rst_n_d clk_d] to_logic
+afsm [cmp_d start_d rst_n_d clk_d]
++ [alarm_d done_d
++  code_pd5_d code_pd4_d code_pd3_d code_pd2_d code_pd1_d code_pd0_d
++  code_pu5_d code_pu4_d code_pu3_d code_pu2_d code_pu1_d code_pu0_d
++  cmp_en_d sense_pd_d sense_pu_d
++  pdn_on6_d pdn_on5_d pdn_on4_d pdn_on3_d pdn_on2_d pdn_on1_d pdn_on0_d
++  pub_on6_d pub_on5_d pub_on4_d pub_on3_d pub_on2_d pub_on1_d pub_on0_d
++  pua_on6_d pua_on5_d pua_on4_d pua_on3_d pua_on2_d pua_on1_d pua_on0_d] fsm
+aanalog
++ [alarm_d done_d
++  code_pd5_d code_pd4_d code_pd3_d code_pd2_d code_pd1_d code_pd0_d
++  code_pu5_d code_pu4_d code_pu3_d code_pu2_d code_pu1_d code_pu0_d
++  cmp_en_d sense_pd_d sense_pu_d
++  pdn_on6_d pdn_on5_d pdn_on4_d pdn_on3_d pdn_on2_d pdn_on1_d pdn_on0_d
++  pub_on6_d pub_on5_d pub_on4_d pub_on3_d pub_on2_d pub_on1_d pub_on0_d
++  pua_on6_d pua_on5_d pua_on4_d pua_on3_d pua_on2_d pua_on1_d pua_on0_d]
++ [alarm done
++  code_pd5 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0
++  code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0
++  cmp_en sense_pd sense_pu
++  pdn_on6 pdn_on5 pdn_on4 pdn_on3 pdn_on2 pdn_on1 pdn_on0
++  pub_on6 pub_on5 pub_on4 pub_on3 pub_on2 pub_on1 pub_on0
++  pua_on6 pua_on5 pua_on4 pua_on3 pua_on2 pua_on1 pua_on0] to_analog
+
+* host pins
+calarm alarm 0 5f
+cdone done 0 5f
+
+* driver units, half finger on, outputs held at OVDD/2
+xdrvpu vdrv 0 drvpu vdrv vdrv code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 rawl_preplica
+xdrvpd vdrv 0 drvpd vdrv vdrv code_pd5 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 rawl_nreplica
+vholdpu drvpu 0 {vdd/2}
+vholdpd drvpd 0 {vdd/2}
+
+.control
+save v(ovdd) v(clk) v(start) v(done) v(alarm) i(vovdd) i(vholdpu) i(vholdpd)
++ v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
++ v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
+tran 1n 6u 0 2n
+
+* run window
+let half = v(ovdd)[0]/2
+meas tran t_start when v(start)=$&half rise=1
+meas tran t_done when v(done)=$&half rise=1
+let t_idle = t_done + 500n
+
+* supply current
+meas tran idd_run avg i(vovdd) from=$&t_start to=$&t_done
+meas tran idd_rest avg i(vovdd) from=$&t_idle to=6u
+let idd_avg_ma = -1e3*idd_run
+let idd_idle_ua = -1e6*idd_rest
+echo "idd_avg_ma = $&idd_avg_ma"
+echo "idd_idle_ua = $&idd_idle_ua"
+
+* driver resistance after done, R = (OVDD/2)/I
+meas tran i_pu avg i(vholdpu) from=5.8u to=6u
+meas tran i_pd avg i(vholdpd) from=5.8u to=6u
+let r_pu_ohm = half/i_pu
+let r_pd_ohm = -half/i_pd
+let pu_error_pct = 100*(r_pu_ohm - 240)/240
+let pd_error_pct = 100*(r_pd_ohm - 240)/240
+echo "r_pu_ohm = $&r_pu_ohm"
+echo "r_pd_ohm = $&r_pd_ohm"
+echo "pu_error_pct = $&pu_error_pct"
+echo "pd_error_pct = $&pd_error_pct"
+
+* codes, cycles and the calibrated flag come from calibrate_post.py
+set wr_singlescale
+set wr_vecnames
+wrdata calibrate_digital.txt v(clk) v(start) v(done) v(alarm)
++ v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
++ v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
+.endc
+.end
