@@ -16,19 +16,22 @@ $(VVP): rtl/rawl_fsm.sv rtl/rawl_cosim.sv
 
 # typical calibration, prints codes and errors
 calibrate: rtl
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER) --samples 0
 
 replica offset: rtl
-	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER)
+	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # calibration with ZQ left open, recorded in doc/runs
+# the rows miss by design here, so the target checks ALARM and the kept reset codes instead
 zq-open: rtl
-	@mkdir -p doc/runs
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --at rzq=1e9 > build/zq_open.log 2>&1; \
+	@mkdir -p build doc/runs
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --at rzq=1e9 > build/zq_open.log 2>&1; \
 	status=$$?; \
-	{ echo "# written by make zq-open (calibrate bench, tt, ZQ open: rzq = 1 Gohm), exit status $$status"; \
+	{ echo "# written by make zq-open: calibrate bench at tt with ZQ open (rzq = 1 Gohm), signoff sim exit status $$status"; \
 	  cat build/zq_open.log; } > doc/runs/zq_open_tt.txt; \
-	cat doc/runs/zq_open_tt.txt; exit $$status
+	cat doc/runs/zq_open_tt.txt; \
+	grep -q 'calibrated=0, code_pu=32, code_pd=32, cycles_to_done=[0-9]*, alarm=1' build/zq_open.log \
+	  || { echo "zq-open: expected ALARM with both codes kept at 100000" >&2; exit 1; }
 
 signoff: rtl
 	$(SIGNOFF) run $(CONFIG)
