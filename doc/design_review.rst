@@ -108,7 +108,7 @@ Second review
      - No row held the 216 to 264 ohm range at the corners that limit it. A main device of
        255 ohm at ff_cold passes every row and still raises ALARM against a 264 ohm reference.
      - Two binding rows of the project on the replica bench with the half finger off, worse of
-       both cells: r_main_ohm at least 264 and r_full_ohm at most 216 at every corner (ff_cold
-       and ss_hot bind).
+       both cells: r_main_ohm at least 264 and r_full_ohm at most 216 at every corner. ff_cold
+       binds the main device, and ss_cold (not ss_hot) binds the full code of the pull-up.
      - replica bench (replica_range_main, replica_range_full); the model's run at 216 and
        264 ohm at every corner (pending)

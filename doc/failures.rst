@@ -23,6 +23,32 @@ Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
    deck keeps its results in the constants plot and copies them to variables before printing.
 
+Comparator and ladder
+---------------------
+
+Latch offset over the limit
+   The first StrongARM decided in 0.2 ns at 1.98 V with a 3-sigma offset of 8.1 mV and
+   decisions that were not monotonic in the input. Its minimum-size cross-coupled devices and
+   strong tail let the cross-coupled pair's mismatch decide. The latch tail is now 1/0.5 um, its
+   inputs 4/0.5 um and the cross-coupled devices L = 0.5 um, which gives about 4.5 mV.
+
+Preamplifier gain of 6.4 at ss_hot
+   The first poly loads were too short. They were lengthened to 27 um a unit, which gives a gain
+   of 9.7 at ss_hot.
+
+Pair driven into triode
+   Widening only the tail doubled the mirror ratio and pushed the input pair into triode. The
+   bias diode is scaled with the tail.
+
+Offset bench lost every sample
+   ``>`` and ``<`` inside a ``let`` of the control language redirect output to a file, so every
+   delay figure was lost and one run wrote a file named ``half``. The deck compares with ``gt``,
+   ``lt`` and ``and``.
+
+Disabled comparator gave a plausible offset
+   With the comparator disabled the SR latch rested at its metastable point and the search
+   returned 27 mV. The offset is now printed only after strobed decisions in both directions.
+
 State machine
 -------------
 

@@ -32,8 +32,8 @@ DONE rises, and only when both searches ended in range.
 
 ## Results
 
-Schematic figures from `signoff run signoff/rawl.toml` on commit 97c7832 (report in
-`build/signoff/rawl/report.json`), over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C),
+Schematic figures from the CI run (`.ci/run`, `signoff run signoff/rawl.toml`) of commit 2ef1d4f
+on a clean clone, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C),
 ff_cold (1.98 V, -20 C) and ss_cold (1.62 V, -20 C), and 10 mismatch samples at tt. No block is
 drawn yet, so no figure is extracted.
 
@@ -53,8 +53,9 @@ drawn yet, so no figure is extracted.
 | Average OVDD current during calibration | at most 8 mA | 3.08 mA | tt |
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 
-The codes found are 16 and 20 at tt, 32 and 49 at ss_hot, 5 and 5 at ff_cold, and 48 and 27 at
-ss_cold. The idle OVDD current after DONE, with the clock running, is 0.003 uA to 0.037 uA.
+The codes found (`make calibrate CORNER=...` at commit 97c7832) are 16 and 20 at tt, 32 and 49 at ss_hot, 5 and 5 at ff_cold, and 48 and 27 at
+ss_cold. The idle OVDD current after DONE with the clock running (idd_idle_ua, same CI run) is
+0.003 uA to 0.037 uA.
 The rows of the real-number model, the state machine's logic bench and its OpenROAD flow are not
 built yet and stand in `signoff/pending`, with the drawn comparator and ladder.
 
