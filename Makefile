@@ -4,7 +4,7 @@ CONFIG := signoff/rawl.toml
 CORNER ?= tt
 VVP := build/rtl/rawl_cosim.vvp
 
-.PHONY: all rtl calibrate replica offset zq-open sim signoff test check clean
+.PHONY: all rtl calibrate replica offset zq-open signoff test check clean
 
 all: rtl
 
