@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each failure met while building RAWL, with its cause and the fix that was kept.
+Each failure met while building RAWL, with its cause and the fix that was kept. The figures in
+this log come from schematic runs made while designing (plain ngspice and ``signoff sim`` at one
+corner), not from the sign-off run.
 
 Replicas
 --------

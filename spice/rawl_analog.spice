@@ -18,23 +18,23 @@ xk ovdd vss vsen vrefs clk cmp_en cmp rawl_comparator
 
 * estimated wiring: replica outputs to their sense points
 * the sense gates tap the pad and the middle of npd, so these drops stay in the measured error
-rza zqa zq sky130_fd_pr__res_generic_m4 w=6 l=30
-rnb npdb npd sky130_fd_pr__res_generic_m4 w=6 l=15
-rnc npd npdc sky130_fd_pr__res_generic_m4 w=6 l=15
+rza zqa zq sky130_fd_pr__res_generic_m4 w=6 l=30 $ 30 um of 6 um metal4 to the pad, 0.23 ohm
+rnb npdb npd sky130_fd_pr__res_generic_m4 w=6 l=15 $ half the span between b and c, 0.12 ohm
+rnc npd npdc sky130_fd_pr__res_generic_m4 w=6 l=15 $ as above
 
 * estimated wire capacitance
-cwzq zq vss 60f
-cwzqa zqa vss 40f
-cwnpd npd vss 40f
-cwnpdb npdb vss 20f
-cwnpdc npdc vss 20f
-cwsen vsen vss 15f
-cwrefs vrefs vss 15f
-cwref vref vss 20f
-cwcmp cmp vss 10f
-cwclk clk vss 25f
-cwen cmp_en vss 25f
-cwspu sense_pu vss 8f
+cwzq zq vss 60f $ about 300 um of route at 0.2 fF/um, pad to replica and sense gate
+cwzqa zqa vss 40f $ replica a output bus
+cwnpd npd vss 40f $ npd route to the sense gate
+cwnpdb npdb vss 20f $ replica b output bus
+cwnpdc npdc vss 20f $ replica c output bus
+cwsen vsen vss 15f $ short route, sense gates to comparator
+cwrefs vrefs vss 15f $ matches vsen
+cwref vref vss 20f $ ladder tap to the reference gate
+cwcmp cmp vss 10f $ comparator to its flip-flop
+cwclk clk vss 25f $ clock into the core
+cwen cmp_en vss 25f $ enable to ladder and comparator
+cwspu sense_pu vss 8f $ every control line, about 40 um from the logic
 cwspd sense_pd vss 8f
 cwa6 pua_on6 vss 8f
 cwa5 pua_on5 vss 8f

@@ -75,7 +75,8 @@ built yet and stand in `signoff/pending`, with the drawn comparator and ladder.
 START must be given while the interface idles. The host raises START and waits for the rising
 edge of DONE. START held high after a run never starts another one, and an edge during a run is
 ignored. A run takes 36 clock periods from the first edge that samples START. After an
-out-of-range pull-up search the pull-down search is skipped and DONE rises after 21 periods.
+out-of-range pull-up search the pull-down search is skipped and DONE rises after 21 periods
+(both counts from the state machine testbench in Icarus, `make test`).
 
 ## Use
 
