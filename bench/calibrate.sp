@@ -74,8 +74,13 @@ xdrvpd vdrv 0 drvpd vdrv vdrv code_pd5 code_pd4 code_pd3 code_pd2 code_pd1 code_
 vholdpu drvpu 0 {vdd/2}
 vholdpd drvpd 0 {vdd/2}
 
+* gear integration, because trapezoidal ringing in the supply current after each clock edge
+* reached tens of nA, far above the leakage that the pre-start figure reads
+.options method=gear
+
 .control
-save v(ovdd) v(clk) v(start) v(done) v(alarm) i(vovdd) i(vholdpu) i(vholdpd)
+save v(ovdd) v(clk) v(rst_n) v(start) v(done) v(alarm) i(vovdd) i(vholdpu) i(vholdpd)
++ v(sense_pu) v(sense_pd) v(zq) v(xrawl.npd) v(xrawl.vsen)
 + v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
 tran 1n 6u 0 2n
@@ -87,6 +92,27 @@ meas tran t_done when v(done)=$&half rise=1
 let t_idle = t_done + 500n
 
 * supply current
+* before START the current is sampled in the middle of six clock phases, 25 ns from each edge,
+* so that the clock's feedthrough into OVDD stays out of a figure of a few nA
+meas tran t_released when v(rst_n)=$&half rise=1
+meas tran t_first_fall when v(clk)=$&half fall=1 td=$&t_released
+let t_quiet = t_first_fall - 25n
+let t_quiet_end = t_quiet + 250n
+if t_quiet > t_released & t_quiet_end < t_start
+  let idd_sum = 0
+  let phase = 0
+  while phase < 6
+    let t_sample = t_quiet + phase*50n
+    let idd_point = -1
+    meas tran idd_point find i(vovdd) at=$&t_sample
+    let idd_sum = idd_sum + idd_point
+    let phase = phase + 1
+  end
+  let idd_prestart_ua = -1e6*idd_sum/6
+  echo "idd_prestart_ua = $&idd_prestart_ua"
+else
+  echo "no six clock phases between reset release and START"
+end
 meas tran idd_run avg i(vovdd) from=$&t_start to=$&t_done
 meas tran idd_rest avg i(vovdd) from=$&t_idle to=6u
 let idd_avg_ma = -1e3*idd_run
@@ -106,11 +132,14 @@ echo "r_pd_ohm = $&r_pd_ohm"
 echo "pu_error_pct = $&pu_error_pct"
 echo "pd_error_pct = $&pd_error_pct"
 
-* codes, cycles and the calibrated flag come from calibrate_post.py
+* codes, cycles, the calibrated flag and the sense residue come from calibrate_post.py
 set wr_singlescale
 set wr_vecnames
 wrdata calibrate_digital.txt v(clk) v(start) v(done) v(alarm)
 + v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
+let vsen = v(xrawl.vsen)
+let npd = v(xrawl.npd)
+wrdata calibrate_sense.txt v(clk) v(sense_pu) v(sense_pd) vsen v(zq) npd
 .endc
 .end

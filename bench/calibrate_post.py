@@ -1,12 +1,23 @@
 #!/usr/bin/env python3
-"""Digital figures of the calibrate bench, from the waveforms that its deck writes."""
+"""Digital figures and sense residue of the calibrate bench, from the waveforms that its deck writes."""
 import argparse
+import bisect
 import os
 import sys
 
 CODE_BITS = 6
 RESET_CODE = 0b100000
 EDGE_WINDOW_S = 2e-9
+
+# The residue is read where the strobe's clock edge begins, half of the bench's 1 ns edge before
+# it crosses OVDD/2. During the edge the clock couples into the comparator's bias and kicks both
+# inputs, which the offset bench already holds and which is no residue of the previous trial.
+STROBE_LEAD_S = 0.5e-9
+DIGITAL_FILE = "calibrate_digital.txt"
+SENSE_FILE = "calibrate_sense.txt"
+
+# search, its select, the node that it senses
+SEARCHES = (("pu", "sense_pu", "zq"), ("pd", "sense_pd", "npd"))
 
 
 class WaveformError(Exception):
@@ -112,9 +123,72 @@ def figures(columns, vdd):
     return results, reasons
 
 
+def crossings(times, values, threshold, rising):
+    found = []
+    for index in range(1, len(values)):
+        before, after = values[index - 1], values[index]
+        if (before <= threshold < after) if rising else (before > threshold >= after):
+            fraction = (threshold - before) / (after - before)
+            found.append(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return found
+
+
+def value_at(times, values, instant):
+    index = bisect.bisect_left(times, instant)
+    if index == 0 or index == len(times):
+        raise WaveformError(f"{instant:.4e} s lies outside the waveform")
+    span = times[index] - times[index - 1]
+    fraction = (instant - times[index - 1]) / span if span > 0 else 1.0
+    return values[index - 1] + fraction * (values[index] - values[index - 1])
+
+
+def select_windows(times, select, threshold):
+    rises = crossings(times, select, threshold, rising=True)
+    falls = crossings(times, select, threshold, rising=False)
+    if select[0] > threshold:
+        rises.insert(0, times[0])
+    windows = []
+    for rise in rises:
+        fall = next((time for time in falls if time > rise), times[-1])
+        windows.append((rise, fall))
+    return windows
+
+
+def deciding_strobes(times, clock, select, threshold):
+    # a bit holds its trial for two cycles from the select's rise, and only the second falling edge decides
+    falls = crossings(times, clock, threshold, rising=False)
+    strobes = []
+    for rise, fall in select_windows(times, select, threshold):
+        strobes.extend([time for time in falls if rise < time < fall][1::2])
+    return strobes
+
+
+def residues(columns, vdd, alarm):
+    threshold = vdd / 2
+    times = columns["time"]
+    clock = signal(columns, "clk")
+    vsen = signal(columns, "vsen")
+
+    results = {}
+    notes = []
+    for search, select_name, node_name in SEARCHES:
+        node = signal(columns, node_name)
+        strobes = deciding_strobes(times, clock, signal(columns, select_name), threshold)
+        if not strobes:
+            if search == "pd" and alarm:
+                notes.append("no pull-down search after ALARM, residue_pd_mv not measured")
+                continue
+            raise WaveformError(f"{select_name} never selects a deciding strobe")
+        instants = [strobe - STROBE_LEAD_S for strobe in strobes]
+        results[f"residue_{search}_mv"] = 1e3 * max(
+            abs(value_at(times, vsen, instant) - value_at(times, node, instant)) for instant in instants)
+    return results, notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("waveforms", nargs="?")
+    parser.add_argument("waveforms", nargs="?", help=f"digital waveforms, default $SIGNOFF_DIR/{DIGITAL_FILE}")
+    parser.add_argument("--sense", help=f"sense waveforms, default {SENSE_FILE} beside the digital ones")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -124,7 +198,8 @@ def main(argv=None):
         if not folder:
             print("calibrate_post: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
             return 2
-        path = os.path.join(folder, "calibrate_digital.txt")
+        path = os.path.join(folder, DIGITAL_FILE)
+    sense_path = args.sense or os.path.join(os.path.dirname(path), SENSE_FILE)
     vdd = args.vdd
     if vdd is None:
         try:
@@ -135,14 +210,19 @@ def main(argv=None):
 
     try:
         results, reasons = figures(read_waveforms(path), vdd)
+        sense_results, notes = residues(read_waveforms(sense_path), vdd, results["alarm"])
     except WaveformError as error:
         print(f"calibrate_post: {error}", file=sys.stderr)
         return 1
 
     for reason in reasons:
         print(f"not calibrated: {reason}")
+    for note in notes:
+        print(f"note: {note}")
     for name in ("calibrated", "code_pu", "code_pd", "cycles_to_done", "alarm"):
         print(f"{name} = {results[name]}")
+    for name, value in sense_results.items():
+        print(f"{name} = {value:.4g}")
     return 0
 
 

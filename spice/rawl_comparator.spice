@@ -1,7 +1,7 @@
 .subckt rawl_comparator ovdd vss inp inn clk en out
 
 * enable inverter
-xenable_p en_b en ovdd ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives four small gates
+xenable_p en_b en ovdd ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, drives six small gates
 xenable_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the pfet for a mid-rail trip
 
 * strobe, high while en is high and clk is low
@@ -36,10 +36,10 @@ xpair_n3 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.75 ad=2.9 as=2.
 xpair_n4 pre_p inn tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.75 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as above
 
 * pair loads
-xload_n1 ovdd load_n vss sky130_fd_pr__res_high_po w=0.5 l=27 $ two of 18.8 kohm a side, gain 10 to 14 over corners
-xload_n2 load_n pre_n vss sky130_fd_pr__res_high_po w=0.5 l=27 $ as above
-xload_p1 ovdd load_p vss sky130_fd_pr__res_high_po w=0.5 l=27 $ as above
-xload_p2 load_p pre_p vss sky130_fd_pr__res_high_po w=0.5 l=27 $ as above
+xload_n1 ovdd load_n vss sky130_fd_pr__res_high_po w=0.69 l=38.75 $ two of 18.8 kohm a side, gain 10 to 14 over corners; 0.69 um is a characterised width
+xload_n2 load_n pre_n vss sky130_fd_pr__res_high_po w=0.69 l=38.75 $ as above
+xload_p1 ovdd load_p vss sky130_fd_pr__res_high_po w=0.69 l=38.75 $ as above
+xload_p2 load_p pre_p vss sky130_fd_pr__res_high_po w=0.69 l=38.75 $ as above
 
 * strongarm latch
 * the tail is narrow and long to slow the discharge, so that the input devices rather than the cross-coupled pair decide
@@ -60,8 +60,12 @@ xset_p set latch_n ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xset_n set latch_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the pfet, see above
 xclear_p clear latch_p ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xset_p so both latch nodes see one load
 xclear_n clear latch_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xset_n
-xq_p1 q_mid clear ovdd ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor gate, two series pfets at twice the nfet
+* q is a three-input nor with en_b, so the latch rests at out = 0 while disabled
+* and never sits at its metastable point drawing crowbar current
+xq_p0 q_top en_b ovdd ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ third series pfet, as wide as the other two
+xq_p1 q_mid clear q_top ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor gate, series pfets at twice the nfet
 xq_p2 q q_b q_mid ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as above
+xq_n0 q en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum, clears the latch while disabled
 xq_n1 q clear vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xq_n2 q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum
 xq_b_p1 q_b_mid set ovdd ovdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as xq_p1

@@ -10,15 +10,15 @@ xtop top en_b ovdd ovdd sky130_fd_pr__pfet_01v8 w=128 l=0.15 nf=16 ad=18.56 as=2
 xbottom bottom en vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ 24 ohm at tt, matched to xtop
 
 * units in one row: dummy, upper_1, lower_1, upper_2, lower_2 and so on, dummy
-xupper_1 top upper_12 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ 4.5 kohm units, four a half give 658 um2 and a 0.19% ratio at 3 sigma
-xupper_2 upper_12 upper_23 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xupper_3 upper_23 upper_34 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xupper_4 upper_34 vref vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xlower_1 vref lower_12 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xlower_2 lower_12 lower_23 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xlower_3 lower_23 lower_34 vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xlower_4 lower_34 bottom vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
-xdummy_left vss vss vss sky130_fd_pr__res_high_po w=3.5 l=47 $ same unit, so the row ends etch alike
-xdummy_right vss vss vss sky130_fd_pr__res_high_po w=3.5 l=47 $ as above
+xupper_1 top upper_12 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ 3.5 kohm units, four a half give 1375 um2 and a 0.13% ratio at 3 sigma, heads included
+xupper_2 upper_12 upper_23 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xupper_3 upper_23 upper_34 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xupper_4 upper_34 vref vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xlower_1 vref lower_12 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xlower_2 lower_12 lower_23 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xlower_3 lower_23 lower_34 vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xlower_4 lower_34 bottom vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
+xdummy_left vss vss vss sky130_fd_pr__res_high_po w=5.73 l=60 $ same unit, so the row ends etch alike
+xdummy_right vss vss vss sky130_fd_pr__res_high_po w=5.73 l=60 $ as above
 
 .ends rawl_ladder

@@ -5,12 +5,20 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "bench"))
 import calibrate_post  # noqa: E402
 
 VDD = 1.8
 PERIOD_NS = 100
 NAMES = ["clk", "start", "done", "alarm"] + [f"code_pu{bit}" for bit in range(6)] + [f"code_pd{bit}" for bit in range(6)]
+SENSE_NAMES = ["time", "v(clk)", "v(sense_pu)", "v(sense_pd)", "vsen", "v(zq)", "npd"]
+
+# searches of good_run(): select windows in ns, each with seven bits of two cycles
+PULL_UP_WINDOW = (350, 1750)
+PULL_DOWN_WINDOW = (1850, 3250)
+ZQ_LEVEL = 0.80
+NPD_LEVEL = 0.84
 
 
 def waveform(events, stop_ns=6000, step_ns=5):
@@ -40,13 +48,49 @@ def code_bits(prefix, value):
     return {f"{prefix}{bit}": (value >> bit) & 1 for bit in range(6)}
 
 
-def run(path):
-    return subprocess.run([sys.executable, str(ROOT / "bench" / "calibrate_post.py"), str(path), "--vdd", str(VDD)],
-                          capture_output=True, text=True)
+def deciding_strobes_ns(window):
+    # the clock falls at 100 ns + k 100 ns, and every second fall inside the window decides
+    first, last = window
+    falls = [time for time in range(100, 6001, 100) if first < time < last]
+    return falls[1::2], falls[0::2]
+
+
+def sense_waveform(residue_pu_mv=(), residue_pd_mv=(), first_strobe_mv=7.0, windows=(PULL_UP_WINDOW, PULL_DOWN_WINDOW),
+                   stop_ns=6000):
+    """Sense run on a 1 ns grid: vsen sits on zq or npd plus the given residue around each deciding strobe."""
+    offsets = {}
+    for window, residue_mv in zip(windows, (residue_pu_mv, residue_pd_mv)):
+        if window is None:
+            continue
+        deciding, first = deciding_strobes_ns(window)
+        for index, strobe in enumerate(deciding):
+            offsets[strobe] = 1e-3 * residue_mv[index % len(residue_mv)] if residue_mv else 0.0
+        for strobe in first:
+            offsets[strobe] = 1e-3 * first_strobe_mv
+
+    rows = []
+    for time_ns in range(0, stop_ns + 1):
+        clock = VDD * (time_ns % PERIOD_NS >= PERIOD_NS // 2)
+        selects = [VDD * (window is not None and window[0] <= time_ns < window[1]) for window in windows]
+        node = ZQ_LEVEL if selects[0] else NPD_LEVEL if selects[1] else 0.3
+        offset = next((value for strobe, value in offsets.items() if abs(time_ns - strobe) <= 10), 0.02)
+        # zq sits at ground during the pull-down search, as with replica A off
+        zq = 0.0 if selects[1] else ZQ_LEVEL
+        rows.append([time_ns * 1e-9, clock, *selects, node + offset, zq, NPD_LEVEL])
+    return rows
+
+
+def run(path, sense=CASES / "calibrate_short_sense.txt"):
+    return subprocess.run([sys.executable, str(ROOT / "bench" / "calibrate_post.py"), str(path), "--vdd", str(VDD),
+                           "--sense", str(sense)], capture_output=True, text=True)
 
 
 def parse(output):
-    return {line.split(" = ")[0]: int(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in output.splitlines() if " = " in line}
+
+
+def digital(figures):
+    return {name: value for name, value in figures.items() if not name.startswith("residue")}
 
 
 def good_run(code_pu=19, code_pd=27):
@@ -58,7 +102,7 @@ def good_run(code_pu=19, code_pd=27):
 def test_known_run(tmp_path):
     result = run(write(tmp_path / "run.txt", waveform(good_run())))
     assert result.returncode == 0, result.stderr
-    figures = parse(result.stdout)
+    figures = digital(parse(result.stdout))
     assert figures == {"calibrated": 1, "code_pu": 19, "code_pd": 27, "cycles_to_done": 37, "alarm": 0}
 
 
@@ -113,14 +157,17 @@ def test_no_done_fails(tmp_path):
 
 
 def test_hand_written_case():
-    result = run(ROOT / "tests" / "cases" / "calibrate_short.txt")
+    result = run(CASES / "calibrate_short.txt")
     assert result.returncode == 0, result.stderr
-    assert parse(result.stdout) == {"calibrated": 1, "code_pu": 5, "code_pd": 40, "cycles_to_done": 2, "alarm": 0}
+    figures = parse(result.stdout)
+    assert digital(figures) == {"calibrated": 1, "code_pu": 5, "code_pd": 40, "cycles_to_done": 2, "alarm": 0}
+    assert figures["residue_pu_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["residue_pd_mv"] == pytest.approx(0.2, rel=1e-3)
 
 
 @pytest.mark.parametrize("case", ["calibrate_garbled.txt", "calibrate_missing_column.txt", "no_such_file.txt"])
 def test_bad_input_fails(case):
-    result = run(ROOT / "tests" / "cases" / case)
+    result = run(CASES / case)
     assert result.returncode != 0
     assert "calibrated" not in result.stdout
 
@@ -132,7 +179,8 @@ def test_empty_file_fails(tmp_path):
 
 def test_needs_vdd(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
-    assert calibrate_post.main([str(write(tmp_path / "run.txt", waveform(good_run())))]) == 2
+    path = write(tmp_path / "run.txt", waveform(good_run()))
+    assert calibrate_post.main([str(path), "--sense", str(CASES / "calibrate_short_sense.txt")]) == 2
 
 
 def test_single_change_off_the_done_edge_fails(tmp_path):
@@ -140,3 +188,107 @@ def test_single_change_off_the_done_edge_fails(tmp_path):
     result = run(write(tmp_path / "run.txt", waveform(events)))
     assert parse(result.stdout)["calibrated"] == 0
     assert "away from the DONE edge" in result.stdout
+
+
+def sense_run(tmp_path, events=None, **sense):
+    digital_path = write(tmp_path / "run.txt", waveform(events or good_run()))
+    sense_path = write(tmp_path / "sense.txt", sense_waveform(**sense), SENSE_NAMES)
+    return run(digital_path, sense_path)
+
+
+def test_residue_known_answer(tmp_path):
+    # the largest pull-up residue is negative, the largest pull-down one positive
+    result = sense_run(tmp_path, residue_pu_mv=(0.05, -0.25, 0.1), residue_pd_mv=(-0.1, 0.4, 0.02))
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["residue_pu_mv"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["residue_pd_mv"] == pytest.approx(0.4, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [(0.1, 0.3), (0.3, 0.1)])
+def test_residue_picks_largest(tmp_path, order):
+    figures = parse(sense_run(tmp_path, residue_pu_mv=order, residue_pd_mv=order[::-1]).stdout)
+    assert figures["residue_pu_mv"] == pytest.approx(0.3, rel=1e-3)
+    assert figures["residue_pd_mv"] == pytest.approx(0.3, rel=1e-3)
+
+
+def test_residue_ignores_first_strobe(tmp_path):
+    figures = parse(sense_run(tmp_path, residue_pu_mv=(0.01,), residue_pd_mv=(0.02,), first_strobe_mv=9.2).stdout)
+    assert figures["residue_pu_mv"] == pytest.approx(0.01, rel=1e-3)
+    assert figures["residue_pd_mv"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_residue_read_before_the_clock_edge(tmp_path):
+    # a 2 mV kick inside the falling clock edge, as the strobe couples into the inputs, is no residue
+    rows = sense_waveform(residue_pu_mv=(0.05,), residue_pd_mv=(0.05,))
+    kicked = []
+    for row in rows:
+        time_ns = round(row[0] * 1e9)
+        if time_ns % PERIOD_NS == 0 and kicked and kicked[-1][1] > VDD / 2:
+            before = kicked[-1]
+            for fraction in (0.2, 0.3):
+                kicked.append([before[0] + fraction * 1e-9, VDD * (1 - fraction), *before[2:4], before[4] + 2e-3,
+                               *before[5:]])
+        kicked.append(row)
+    digital_path = write(tmp_path / "run.txt", waveform(good_run()))
+    figures = parse(run(digital_path, write(tmp_path / "sense.txt", kicked, SENSE_NAMES)).stdout)
+    assert figures["residue_pu_mv"] == pytest.approx(0.05, rel=1e-3)
+    assert figures["residue_pd_mv"] == pytest.approx(0.05, rel=1e-3)
+
+
+def test_residue_pull_down_against_npd(tmp_path):
+    # zq is at ground while npd is sensed, so taking zq would read about 840 mV
+    figures = parse(sense_run(tmp_path, residue_pu_mv=(0.0,), residue_pd_mv=(0.06,)).stdout)
+    assert figures["residue_pd_mv"] == pytest.approx(0.06, rel=1e-3)
+
+
+def test_residue_skipped_pull_down_after_alarm(tmp_path):
+    events = {320: {"start": 1}, 1755: {"done": 1, "alarm": 1}}
+    result = sense_run(tmp_path, events, residue_pu_mv=(0.2,), windows=(PULL_UP_WINDOW, None))
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["alarm"] == 1 and figures["residue_pu_mv"] == pytest.approx(0.2, rel=1e-3)
+    assert "residue_pd_mv" not in figures and "not measured" in result.stdout
+
+
+def test_residue_missing_pull_down_search_fails(tmp_path):
+    result = sense_run(tmp_path, residue_pu_mv=(0.2,), windows=(PULL_UP_WINDOW, None))
+    assert result.returncode != 0 and "sense_pd" in result.stderr
+    assert "residue" not in result.stdout
+
+
+def test_residue_missing_pull_up_search_fails(tmp_path):
+    result = sense_run(tmp_path, windows=(None, PULL_DOWN_WINDOW))
+    assert result.returncode != 0 and "sense_pu" in result.stderr
+
+
+def test_sense_missing_column_fails(tmp_path):
+    rows = [row[:4] + row[5:] for row in sense_waveform()]
+    digital_path = write(tmp_path / "run.txt", waveform(good_run()))
+    result = run(digital_path, write(tmp_path / "sense.txt", rows, SENSE_NAMES[:4] + SENSE_NAMES[5:]))
+    assert result.returncode != 0 and "vsen" in result.stderr
+    assert "residue" not in result.stdout and "calibrated" not in result.stdout
+
+
+def test_sense_garbled_fails(tmp_path):
+    path = write(tmp_path / "sense.txt", sense_waveform(), SENSE_NAMES)
+    lines = path.read_text().splitlines()
+    lines[900] = lines[900].replace("e-07", "e-O7", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run(write(tmp_path / "run.txt", waveform(good_run())), path)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_sense_file_missing_fails(tmp_path):
+    digital_path = write(tmp_path / "run.txt", waveform(good_run()))
+    result = run(digital_path, tmp_path / "no_such_sense.txt")
+    assert result.returncode != 0 and "calibrated" not in result.stdout
+
+
+def test_sense_file_defaults_beside_digital(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    write(tmp_path / "calibrate_digital.txt", waveform(good_run()))
+    assert calibrate_post.main([]) == 1
+    write(tmp_path / "calibrate_sense.txt", sense_waveform(residue_pu_mv=(0.07,)), SENSE_NAMES)
+    assert calibrate_post.main([]) == 0
