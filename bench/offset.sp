@@ -10,7 +10,7 @@ vinp inp_source 0 pwl(0 {vdd/2+vfirst/2} 80n {vdd/2+vfirst/2} 81n {vdd/2+vdiff/2
 vinn inn_source 0 pwl(0 {vdd/2-vfirst/2} 80n {vdd/2-vfirst/2} 81n {vdd/2-vdiff/2})
 rinp inp_source inp 120
 cinp inp 0 3p
-rinn inn_source inn 9k
+rinn inn_source inn 7k $ the ladder's two halves of 14 kohm in parallel
 
 * clock and enable
 vclk clock_source 0 pulse({vdd} 0 49.5n 1n 1n 49n 100n)

@@ -1,0 +1,21 @@
+* stand-in macro for the calibrate deck's pre-start current: 3.6 Mohm from OVDD to VSS draws
+* 0.5 uA at 1.8 V, and 0.2 pF from CLK to OVDD feeds the clock edges through; the driver units
+* are plain resistors on their own supply
+
+.subckt rawl_analog ovdd vss zq clk cmp_en sense_pu sense_pd
++ pua_on6 pua_on5 pua_on4 pua_on3 pua_on2 pua_on1 pua_on0
++ pub_on6 pub_on5 pub_on4 pub_on3 pub_on2 pub_on1 pub_on0
++ pdn_on6 pdn_on5 pdn_on4 pdn_on3 pdn_on2 pdn_on1 pdn_on0
++ cmp
+rleak ovdd vss 3.6meg
+cfeed clk ovdd 0.2p
+rcmp cmp vss 1k
+.ends rawl_analog
+
+.subckt rawl_preplica ovdd vss out onh on6 on5 on4 on3 on2 on1 on0
+rdrive ovdd out 240
+.ends rawl_preplica
+
+.subckt rawl_nreplica ovdd vss out onh on6 on5 on4 on3 on2 on1 on0
+rdrive out vss 240
+.ends rawl_nreplica
