@@ -22,19 +22,21 @@ rza zqa zq sky130_fd_pr__res_generic_m4 w=6 l=30 $ 30 um of 6 um metal4 to the p
 rnb npdb npd sky130_fd_pr__res_generic_m4 w=6 l=15 $ half the span between b and c, 0.12 ohm
 rnc npd npdc sky130_fd_pr__res_generic_m4 w=6 l=15 $ as above
 
-* estimated wire capacitance
+* estimated wire capacitance of the routes between the blocks
+* The drawn comparator and ladder carry their own extracted wiring up to their pins, so none of
+* these is counted twice. Each stays because its route lies outside the drawn cells.
 cwzq zq vss 60f $ about 300 um of route at 0.2 fF/um, pad to replica and sense gate
 cwzqa zqa vss 40f $ replica a output bus
 cwnpd npd vss 40f $ npd route to the sense gate
 cwnpdb npdb vss 20f $ replica b output bus
 cwnpdc npdc vss 20f $ replica c output bus
-cwsen vsen vss 15f $ short route, sense gates to comparator
-cwrefs vrefs vss 15f $ matches vsen
-cwref vref vss 20f $ ladder tap to the reference gate
-cwcmp cmp vss 10f $ comparator to its flip-flop
-cwclk clk vss 25f $ clock into the core
-cwen cmp_en vss 25f $ enable to ladder and comparator
-cwspu sense_pu vss 8f $ every control line, about 40 um from the logic
+cwsen vsen vss 15f $ sense gates to the comparator's inp pin
+cwrefs vrefs vss 15f $ reference gate to the comparator's inn pin, matches vsen
+cwref vref vss 20f $ ladder's vref pin to the reference gate
+cwcmp cmp vss 10f $ comparator's out pin to its flip-flop
+cwclk clk vss 25f $ clock from the logic to the comparator's pin
+cwen cmp_en vss 25f $ enable from the logic to the ladder's and comparator's pins
+cwspu sense_pu vss 8f $ every control line, about 40 um from the logic to the sense gates and replicas
 cwspd sense_pd vss 8f
 cwa6 pua_on6 vss 8f
 cwa5 pua_on5 vss 8f
