@@ -112,3 +112,114 @@ Second review
        binds the main device, and ss_cold (not ss_hot) binds the full code of the pull-up.
      - replica bench (replica_range_main, replica_range_full); the model's run at 216 and
        264 ohm at every corner (pending)
+
+Review of the first circuit
+---------------------------
+
+The netlists and the calibrate waveforms of the first circuit at tt, ss_cold and ff_cold (vsen,
+vrefs, ZQ, npd, cmp and the supply current) were read for faults that the rows did not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - moderate
+     - At ss_cold both gates of each sense transmission gate have little overdrive at 0.81 V, so
+       vsen follows npd with a time constant of about 33 ns. The deciding strobe, 150 ns after a
+       code change, still sees about 0.5 mV of the previous trial, and the first strobe of a bit
+       about 9 mV. The comment on the gate gave 2 kohm.
+     - Every sense gate is now nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 24/0.75, 2.9 kohm at
+       0.81 V at ss_cold (68 kohm before). The pfet is longer than the kit's minimum to keep the
+       off gate's leakage from npd small at ss_hot and ff, 85 C.
+     - calibrate bench, project rows sense_residue_pull_up and sense_residue_pull_down (0.1 mV)
+       at every corner; ``doc/runs/sense_residue.rst`` at ss_cold before and after
+   * - 2
+     - moderate
+     - The comparator's SR latch powers up at its metastable point, draws about 30 uA until the
+       first strobe and gives an undefined output.
+     - The latch's q gate is a three-input NOR with the inverted enable, so the latch rests at
+       out = 0 while en is low.
+     - calibrate bench, project row idle_current_before_start (1 uA) at every corner, read from
+       the transient after reset release
+   * - 3
+     - moderate
+     - The replica and offset decks compute their own figures in ngspice's control language, and
+       no committed test held them to a known answer.
+     - Each deck runs in ngspice on stand-in cells from ``tests/cases`` with known answers:
+       replica cells with known resistance per code, with their values exchanged between the
+       cells, with two codes swapped and without a bracket at 240 ohm; comparators with offsets
+       of +3 mV and -3 mV and unequal rising and falling delays in both orders, and one that
+       never decides. The new ladder deck has the same kind of test.
+     - ``tests/test_decks.py``
+   * - 4
+     - minor
+     - res_high_po was drawn at W = 3.5 um in the ladder and 0.5 um in the comparator's loads,
+       widths that the PDK does not characterise.
+     - The ladder's units are 5.73 um by 60 um and the loads 0.69 um by 38.75 um. The bias
+       resistors were already 0.35 um.
+     - offset and calibrate benches at every corner; ladder rows of ``signoff/core.toml``
+   * - 5
+     - minor
+     - The plan's replica budget assumed a corner spread near 3 with ss_hot weakest, and the tool
+       notes lacked the 32-bit port limit of the Icarus shim of d_cosim and the wnflag option.
+     - The plan's replica budget now carries the measured spreads (1.77 and 2.33, ss_cold
+       weakest for the pfet) and the tool notes carry both facts.
+     - the plan's Replica budget section; the tool notes
+
+Review of the layout, model, logic-bench and flow sections of the plan
+------------------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 10
+     - serious
+     - The logic bench expected both codes to be the last code at or below 1/R_ZQ, but the
+       pull-down is set against copy B at the pull-up code with its half finger. At tt with
+       R_ZQ = 241 ohm, B at code 16 gives 4.189 mS and C ends at code 20, where 1/R_ZQ gives 19.
+     - The bench's expectation scans all 64 codes with the model's own decisions, the
+       pull-down against V_npd with B at the expected pull-up code and h = 1.
+     - logic bench (logic_failures), not built yet and listed in ``signoff/pending``
+   * - 11
+     - serious
+     - A slip in a replica or the comparator moves the model's parameters and the transistors
+       together, so model_agreement cannot catch it.
+     - The model fault is judged on a figure of the model: a main device of 24 fingers in
+       rawl_preplica makes the model raise ALARM at 216 ohm at ss_cold.
+     - model bench (alarms_in_range), not built yet and listed in ``signoff/pending``
+   * - 12
+     - serious
+     - An input pair row A B B A A B B A gives one side three drain strips, two at the row's
+       ends, and the other two, which turns the latch's kickback into offset. End dummies that
+       share a drain strip are kept by LVS or load one side.
+     - The pair is drawn as A A B B B B A A on one diffusion (S D_A S D_B S D_B S D_A S) with
+       an end dummy on each side whose diffusions both sit on the tail. The dummies' gates are
+       on the tail too, because the sign-off drops a dummy only when its drain, gate and source
+       share one net.
+     - ``layout/core.py``; lvs and the extracted offset row of ``signoff/core.toml``
+   * - 13
+     - moderate
+     - One via missing from an array as the layout fault still connects, passes LVS and moves
+       no figure of a capacitance-only extraction.
+     - The layout fault changes connectivity: ``tests/faults/core_pair_drain.patch`` moves the
+       drain strip shared by the two right-hand A fingers onto the pre_p track.
+     - ``[[fault]]`` of ``signoff/core.toml``, caught by lvs
+   * - 14
+     - minor
+     - Idle logic current under 1 uA cannot hold, since the reset and START synchronisers and
+       the clock gate's latch keep clocking at 10 MHz (about 1.3 uA).
+     - The budget is about 2 uA, measured with the clock enable held at 0.
+     - flow power report in the datasheet, not built yet (the flow rows are in
+       ``signoff/pending``)

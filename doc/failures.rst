@@ -51,6 +51,58 @@ Disabled comparator gave a plausible offset
    With the comparator disabled the SR latch rested at its metastable point and the search
    returned 27 mV. The offset is now printed only after strobed decisions in both directions.
 
+Sense gates
+-----------
+
+Sense gates too slow at ss_cold
+   At 1.62 V and -20 C both devices of a standard-vt transmission gate (nfet 2/0.15 with pfet
+   4/0.15) have almost no overdrive at mid-rail. The gate measured 68 kohm at 0.81 V, vsen
+   followed its node with a time constant of about 33 ns, and the deciding strobe saw 0.755 mV
+   (pull-up) and 0.519 mV (pull-down) of the previous trial. The gates are now nfet_01v8_lvt
+   4/0.15 with pfet_01v8_lvt 24/0.75, 2.9 kohm at ss_cold, and both residues are under 1 uV.
+
+Short lvt pfet leaked into vsen
+   A first lvt pfet of 12/0.35 in the npd gate, which is off with npd at OVDD during the
+   pull-up search, leaked 16 nA into vsen at ss_hot and about 1.2 uA at ff and 85 C, a static
+   error of up to 0.6 mV. The pfet was lengthened to 0.75 um, which leaks 0.8 nA and 42 nA.
+
+Pre-start window caught clock feedthrough
+   The first window for idd_prestart_ua began in the middle of a clock edge, so part of the
+   feedthrough into OVDD did not cancel and the average came out negative at ss_cold. The
+   window now starts 25 ns before a falling edge and spans three whole periods.
+
+Residue read inside the clock edge
+   The residue was first read where the strobe's clock edge crosses OVDD/2. On the extracted
+   comparator the falling clock already couples into the bias node there and lifts both inputs,
+   so the figure at ss_cold rose from under 1 uV to 0.124 mV, although vsen had settled to
+   within 8 uV when the edge began. The residue is now read 0.5 ns earlier, at the start of the
+   bench's 1 ns edge, and the kick stays with the comparator's offset.
+
+Pre-start current below zero
+   With the drawn comparator the three-period average before START came out at -0.18 nA at
+   ss_cold, which the sign-off rejects as a current met only by being negative. Trapezoidal
+   integration left the supply current ringing by tens of nA after every clock edge, and a
+   stand-in macro with a known 0.5 uA load read 0.78 uA. The calibrate deck now integrates with
+   gear and samples the current in the middle of six clock phases, which reads the stand-in
+   exactly and 0.5 nA at ss_cold. The run takes about 15% longer.
+
+Ladder layout
+-------------
+
+Implant notch beside the nwell
+   The inverter pfet's p+ implant ended 0.06 um from the substrate tap's implant at the nwell
+   edge, and a first fill left a 0.06 um neck that failed the width rule. The fill was widened
+   to 0.465 um.
+
+Merged tap contacts in a corner
+   A vertical and a horizontal tap strip overlapped at the bottom-right corner, and their
+   contact arrays merged into cuts that were not rectangles. The vertical strip now starts at
+   the rail tap's top edge, with a local interconnect bridge over the 0.16 um gap.
+
+Gate contact too close to the pfet
+   The gate-bar poly contacts of the switches were 0.23 um from the diffusion, against 0.235 um
+   in Magic's rules. The contact stack was moved 0.05 um further out.
+
 State machine
 -------------
 
