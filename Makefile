@@ -46,7 +46,7 @@ zq-open: rtl
 	  || { echo "zq-open: expected ALARM with both codes kept at 100000" >&2; exit 1; }
 
 # crossings between the locked corners, recorded in doc/runs (not run in CI)
-CROSSINGS := ss_cold_1v98,ff_hot_1v62,ss_hot_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf,fs
+CROSSINGS := ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,ss_hot_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf,fs
 
 crossings: rtl layout
 	@mkdir -p build/crossings doc/runs
