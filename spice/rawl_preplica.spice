@@ -3,7 +3,7 @@
 * gate inverters, a 1 at onX turns its leg on
 xinvh_n gateh onh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one series pair
 xinvh_p gateh onh ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
-xinv6_n gate6 on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 30 fingers settle to 1% in 0.7 ns
+xinv6_n gate6 on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 29 fingers settle to 1% in 0.7 ns
 xinv6_p gate6 on6 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
 xinv5_n gate5 on5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 32 fingers settle to 1% in 0.7 ns
 xinv5_p gate5 on5 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
@@ -18,11 +18,12 @@ xinv1_p gate1 on1 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436
 xinv0_n gate0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1 finger
 xinv0_p gate0 on0 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
 
-* main device of 30 unit fingers
+* main device of 29 unit fingers
+* the pfet is strongest at ff, 85 C and 1.98 V, where 29 fingers alone are 272 ohm (limit 264)
 xmain16 ovdd out gate6 rawl_preplica_leg16
 xmain8 ovdd out gate6 rawl_preplica_leg8
 xmain4 ovdd out gate6 rawl_preplica_leg4
-xmain2 ovdd out gate6 rawl_preplica_leg2
+xmain1 ovdd out gate6 rawl_preplica_leg1
 
 * binary legs
 xleg5 ovdd out gate5 rawl_preplica_leg32
@@ -37,7 +38,7 @@ xlegh ovdd out gateh rawl_preplica_half
 * Every finger is its own nf=1 instance. Without the wnflag option ngspice picks
 * the kit's bin from the total width, so one device of n fingers would not weigh n units.
 .subckt rawl_preplica_leg1 ovdd out gate
-xfinger out gate ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.16 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 8.4 kohm at ff_cold and 18.9 kohm at ss_cold, the weakest corner
+xfinger out gate ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.16 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ unit, 7.9 kohm at ff, 85 C, 1.98 V, the strongest, and 18.9 kohm at ss_cold, the weakest
 .ends
 
 * series pair, near half a unit
