@@ -84,14 +84,15 @@ The same codes were found in every run (48 and 27).
 Pre-start current
 -----------------
 
-idd_prestart_ua is the average OVDD current of the macro over three whole clock periods between
-reset release and START, starting 25 ns before a falling CLK edge so that clock feedthrough
-cancels. The comparator is disabled, and its latch rests at out = 0. The limit is 1 uA
-(idle_current_before_start).
+idd_prestart_ua is the OVDD current of the macro between reset release and START, sampled in
+the middle of six clock phases, 25 ns from each clock edge, so that the clock's feedthrough stays
+out of it. The calibrate deck integrates with gear, because trapezoidal integration left the
+supply current ringing by tens of nA after each edge. The comparator is disabled, and its latch
+rests at out = 0. The limit is 1 uA (idle_current_before_start).
 
-All runs below are ``signoff sim signoff/rawl.toml calibrate --corner CORNER --samples 0`` on the
-schematic with the lvt sense gates. Their residues were read at the clock crossing, before the
-reading instant moved to the start of the edge.
+The figures below come from ``signoff run signoff/rawl.toml`` at commit 2c75c1f on 2026-12-23,
+with the comparator and ladder extracted and the replicas and sense gates schematic. The
+residues in this table are read where the clock edge begins.
 
 .. list-table::
    :header-rows: 1
@@ -100,27 +101,24 @@ reading instant moved to the start of the edge.
      - idd_prestart_ua
      - residue_pu_mv
      - residue_pd_mv
-     - Run
    * - tt
-     - 0.0082
-     - 0.000083
-     - 0.000169
-     - 2026-12-22 23:48 UTC
+     - 0.0085
+     - 0.00021
+     - 0.00036
    * - ss_hot
      - 0.031
-     - 0.0012
      - 0.0010
-     - 2026-12-22 23:46 UTC
+     - 0.00031
    * - ff_cold
-     - 0.0056
-     - 0.00046
-     - 0.00022
-     - 2026-12-22 23:48 UTC
+     - 0.0064
+     - 0.00036
+     - 0.00029
    * - ss_cold
-     - 0.00010
-     - 0.000074
-     - 0.000119
-     - 2026-12-22 23:46 UTC
+     - 0.00048
+     - 0.00041
+     - 0.00038
 
 At ss_hot about 1 uV of the pull-up residue is the static drop of the off npd gate's leakage
-across the selected gate.
+across the selected gate. Off the locked corners the pre-start current rises to 0.70 uA at ff,
+85 C, 1.62 V and 1.19 uA at ff, 85 C, 1.98 V (``doc/runs/crossings.rst``), where the leakage of
+the off replicas and their gate drivers dominates.

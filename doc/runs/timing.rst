@@ -9,24 +9,35 @@ Wall-clock times on the 8-core build machine, one ngspice thread a run.
    * - Run
      - Wall time
      - Source
-   * - ``.ci/run`` whole, clean clone of commit 2ef1d4f, empty HOME
-     - 3 min 57 s (24 min 51 s of CPU)
-     - CI run, 2026-12-22
-   * - ``signoff run signoff/rawl.toml`` alone, commit 97c7832
-     - 3 min 36 s (23 min 5 s of CPU)
-     - sign-off run, 2026-12-22
-   * - calibrate bench, one run at tt (``make calibrate``)
-     - 66 s
-     - ``signoff sim`` at commit 97c7832
-   * - calibrate bench with ZQ open at tt (``make zq-open``)
-     - 50 s
-     - ``signoff sim`` at commit 97c7832
+   * - calibrate bench, one run at ss_cold on the extracted comparator and ladder
+     - 88 s (55 s in an earlier run of the same deck beside another one)
+     - ``signoff sim signoff/rawl.toml calibrate --corner ss_cold --samples 0``, commit 2c75c1f,
+       2026-12-23
+   * - calibrate bench, one run at tt on the extracted core
+     - 74 s
+     - ``signoff sim``, commit 2c75c1f, 2026-12-23
+   * - ``signoff run signoff/rawl.toml`` alone, extracted core
+     - 3 min 43 s (26 min 50 s of CPU)
+     - sign-off run, commit 2c75c1f, 2026-12-23
+   * - ``signoff run signoff/core.toml`` alone (DRC, LVS, extraction, 64 offset and 34 ladder runs,
+       the layout fault)
+     - 1 min 53 s (10 min 42 s of CPU), ``-j 6``
+     - sign-off run, layout of commit 88089c6, 2026-12-23
+   * - ``signoff run signoff/crossing.toml`` alone
+     - 57 s, ``-j 2``
+     - sign-off run, 2026-12-23
+   * - ``make crossings``
+     - 2 min 46 s
+     - commit 569ddb0, 2026-12-23
+   * - ``make mismatch-ff-cold``
+     - 3 min 22 s
+     - commit 569ddb0, 2026-12-23, beside ``make crossings``
    * - replica bench, one corner
      - 2 s
      - ``signoff sim`` at commit 97c7832
    * - offset bench, one nominal run
      - 7.7 s
      - ``signoff sim`` at commit 97c7832
-
-The calibrate run on the extracted comparator at ss_cold is not recorded yet, because no block is
-drawn.
+   * - ``.ci/run`` whole, clean clone of commit 2ef1d4f, empty HOME (first circuit, no layout)
+     - 3 min 57 s (24 min 51 s of CPU)
+     - CI run, 2026-12-22

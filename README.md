@@ -32,32 +32,42 @@ DONE rises, and only when both searches ended in range.
 
 ## Results
 
-Schematic figures from the CI run (`.ci/run`, `signoff run signoff/rawl.toml`) of commit 2ef1d4f
-on a clean clone, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C),
-ff_cold (1.98 V, -20 C) and ss_cold (1.62 V, -20 C), and 10 mismatch samples at tt. No block is
-drawn yet, so no figure is extracted.
+Figures from `signoff run signoff/rawl.toml` and `signoff run signoff/core.toml` at commit
+2c75c1f, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
+ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. The comparator and the ladder are drawn
+and simulated extracted (capacitance only). The replicas and sense gates are schematic, with
+estimated wire loads between the blocks.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | Pull-up error | within 7% (stretch 5%) | -1.13% to +0.61% | ff_cold |
 | Pull-down error | within 14% (stretch 10%) | -1.87% to +0.21% | ff_cold |
-| Pull-up error, 10 mismatch samples | within 7% | -0.83% to +0.39% | tt |
-| Pull-down error, 10 mismatch samples | within 14% | -0.32% to -0.05% | tt |
-| Replica steps that do not fall, 64 codes, both cells | 0 | 0 | every corner |
+| Pull-up error, 10 mismatch samples | within 7% | -0.93% to +0.67% | tt |
+| Pull-down error, 10 mismatch samples | within 14% | -0.73% to +0.08% | tt |
+| Replica steps that do not fall, 64 codes, both cells | 0 | 0, also in 30 mismatch samples at each corner | every corner |
 | Replica step at 240 ohm | at most 5% | 1.62% to 3.01% | ff_cold |
-| Main device alone, stronger cell | at least 264 ohm | 280.8 ohm | ff_cold |
-| Code 63 with the half finger off, weaker cell | at most 216 ohm | 203.7 ohm | ss_cold |
-| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -5.04 mV to +4.03 mV | tt, 1.62 V |
-| Comparator delay at 1 mV overdrive | at most 10 ns | 0.81 ns to 1.84 ns | ss_hot |
+| Main device alone, stronger cell | at least 264 ohm | 282.2 ohm | ff_cold |
+| Code 63 with the half finger off, weaker cell | at most 216 ohm | 206.0 ohm | ss_cold |
+| Comparator offset, 3 sigma about the mean, 30 samples, extracted | within 8 mV | -5.56 mV to +5.17 mV | 0.81 V common mode |
+| Comparator delay at 1 mV overdrive, extracted | at most 10 ns | 1.29 ns to 2.97 ns | ss_hot |
+| Ladder vref against OVDD/2, extracted | within 0.2% | -0.017% to +0.009% | ss_cold |
+| Ladder vref, 3 sigma about the mean, 30 samples, extracted | within 0.2% | -0.130% to +0.149% | tt |
 | Clock edges from START to DONE | at most 48 | 37 | every corner |
 | Average OVDD current during calibration | at most 8 mA | 3.08 mA | tt |
+| OVDD current before START | at most 1 uA | 0.0005 uA to 0.031 uA | ss_hot |
+| Sense residue at the deciding strobe | at most 0.1 mV | 0.0010 mV | ss_hot |
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 
-The codes found (`make calibrate CORNER=...` at commit 97c7832) are 16 and 20 at tt, 32 and 49 at ss_hot, 5 and 5 at ff_cold, and 48 and 27 at
-ss_cold. The idle OVDD current after DONE with the clock running (idd_idle_ua, same CI run) is
-0.003 uA to 0.037 uA.
-The rows of the real-number model, the state machine's logic bench and its OpenROAD flow are not
-built yet and stand in `signoff/pending`, with the drawn comparator and ladder.
+The codes found are 17 and 20 at tt, 33 and 49 at ss_hot, 6 and 5 at ff_cold, and 49 and 27 at
+ss_cold. The drawn comparator is 1114 um^2 with 131 fF of extracted wiring, the ladder 5373 um^2
+with 131 fF, both clean in KLayout's and Magic's DRC and matched in LVS. Off the locked corners,
+`make crossings` runs the replica, offset and calibrate benches at eight crossings
+(`doc/runs/crossings.rst`), and every row is met there except the OVDD current before START at
+ff, 85 C and 1.98 V (1.19 uA), which `signoff/crossing.toml` keeps in CI and `signoff/pending`
+lists. The real-number model, the state machine's logic bench and its OpenROAD flow are not built
+yet and stand in `signoff/pending`.
+
+![The drawn comparator (left) and ladder (right)](doc/core.png)
 
 ## Interface
 
@@ -86,8 +96,11 @@ make check         # builds from source, runs the sign-off and the tests, prints
 ```
 
 `make replica`, `make offset` and `make calibrate CORNER=ss_hot` run one bench at one corner.
-`make zq-open` runs the calibration with ZQ left open and records it in
-`doc/runs/zq_open_tt.txt`.
+`make layout` draws the comparator and the ladder into `build/gds/`, and `make plot` redraws
+`doc/core.png` from them. Three longer runs are recorded in `doc/runs/` rather than run in CI:
+`make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
+crossings between the locked corners) and `make mismatch-ff-cold` (the calibration over
+10 mismatch samples at ff_cold, the corner with the largest step).
 
 ## Requirements
 
@@ -95,6 +108,8 @@ make check         # builds from source, runs the sign-off and the tests, prints
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
+| KLayout's Python module (`$PYTHON_EXE`) | `layout/core.py` and `layout/plot.py` |
+| Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
 | Icarus Verilog 13 | the state machine in d_cosim and its testbench |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models |
 | Python 3 with pytest | the calibrate bench's digital figures and the tests |
@@ -104,8 +119,9 @@ make check         # builds from source, runs the sign-off and the tests, prints
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
+| `layout/` | `core.py`, which draws the comparator and the ladder, and `plot.py`, which draws `doc/core.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, and `rawl_cosim.sv`, its d_cosim wrapper |
-| `bench/` | the calibrate, replica and offset decks, and `calibrate_post.py` for the calibrate bench's digital figures |
-| `signoff/` | `rawl.toml`, the locked `rawl.limits.toml`, and `pending` |
-| `tests/` | the state machine's testbench, tests of `calibrate_post.py`, cases and planted faults |
+| `bench/` | the calibrate, replica, offset and ladder decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, and `crossings.toml` for `make crossings` |
+| `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the drawn core, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
+| `tests/` | the state machine's testbench, tests of `calibrate_post.py`, known-answer tests of the decks on stand-in cells, cases and planted faults |
 | `doc/` | the design review, the failure log and recorded runs |
