@@ -86,6 +86,13 @@ Pre-start current below zero
    gear and samples the current in the middle of six clock phases, which reads the stand-in
    exactly and 0.5 nA at ss_cold. The run takes about 15% longer.
 
+Deck test lost the state machine in a clone
+   The calibrate deck's known-answer test passed in the work tree but hung in a clean clone
+   under a temporary folder. ngspice lower-cases a model's string parameters, so the path to
+   the state machine's image, which held capitals there, named no file and vvp never started.
+   The test now links the image into its run folder under a lower-case name, as the sign-off
+   does, and fails when vvp cannot open it.
+
 Ladder layout
 -------------
 

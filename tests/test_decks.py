@@ -17,12 +17,18 @@ def run_deck(deck, case, tmp_path, vdd=1.8):
         pytest.fail("ngspice is not on PATH")
     lines = (ROOT / "bench" / deck).read_text().splitlines()
     # the stand-ins replace every cell, so the deck's own includes of project cells are dropped
-    body = [line.replace("$ROOT", str(ROOT)) for line in lines[1:] if not line.startswith('.include "$ROOT/spice/')]
+    body = [line for line in lines[1:] if not line.startswith('.include "$ROOT/spice/')]
+    # ngspice lower-cases a model's string parameters, so the state machine's image is linked
+    # into the run folder under a lower-case name, as the sign-off does
+    image = ROOT / "build" / "rtl" / "rawl_cosim.vvp"
+    (tmp_path / "rawl_cosim.vvp").symlink_to(image)
+    body = [line.replace("$ROOT/build/rtl/rawl_cosim.vvp", "./rawl_cosim.vvp") for line in body]
     text = "\n".join([lines[0], f".param vdd={vdd}", f'.include "{CASES / case}"'] + body) + "\n"
     (tmp_path / "deck.sp").write_text(text)
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
                          timeout=300)
     assert run.returncode == 0, f"ngspice failed:\n{run.stdout}{run.stderr}"
+    assert "Unable to open" not in run.stderr, run.stderr
     figures = {}
     for line in run.stdout.splitlines():
         match = FIGURE.match(line.strip())
