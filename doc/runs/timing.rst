@@ -9,6 +9,9 @@ Wall-clock times on the 8-core build machine, one ngspice thread a run.
    * - Run
      - Wall time
      - Source
+   * - ``.ci/run`` whole, clean clone of commit 37d1a0c, empty HOME (drawn core extracted)
+     - 7 min 0 s (41 min 48 s of CPU)
+     - CI run, 2026-12-23
    * - calibrate bench, one run at ss_cold on the extracted comparator and ladder
      - 88 s (55 s in an earlier run of the same deck beside another one)
      - ``signoff sim signoff/rawl.toml calibrate --corner ss_cold --samples 0``, commit 2c75c1f,

@@ -32,8 +32,8 @@ DONE rises, and only when both searches ended in range.
 
 ## Results
 
-Figures from `signoff run signoff/rawl.toml` and `signoff run signoff/core.toml` at commit
-2c75c1f, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
+Figures from the CI run (`.ci/run` on a clean clone of commit 37d1a0c, which ran
+`signoff run` on `signoff/rawl.toml`, `signoff/core.toml` and `signoff/crossing.toml`), over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
 ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. The comparator and the ladder are drawn
 and simulated extracted (capacitance only). The replicas and sense gates are schematic, with
 estimated wire loads between the blocks.
