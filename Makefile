@@ -27,15 +27,15 @@ plot: layout
 	$(LAYOUT_PYTHON) layout/plot.py
 
 # typical calibration, prints codes and errors
-calibrate: rtl
+calibrate: rtl layout
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(CORNER) --samples 0
 
-replica offset: rtl
+replica offset: rtl layout
 	$(SIGNOFF) sim $(CONFIG) $@ --corner $(CORNER) --samples 0
 
 # calibration with ZQ left open, recorded in doc/runs
 # the rows miss by design here, so the target checks ALARM and the kept reset codes instead
-zq-open: rtl
+zq-open: rtl layout
 	@mkdir -p build doc/runs
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --at rzq=1e9 > build/zq_open.log 2>&1; \
 	status=$$?; \
@@ -69,7 +69,7 @@ mismatch-ff-cold: rtl layout
 	  cat build/mismatch_ff_cold.log; } > doc/runs/mismatch_ff_cold.txt; \
 	cat doc/runs/mismatch_ff_cold.txt
 
-signoff: rtl
+signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)
 
 test: rtl

@@ -135,7 +135,8 @@ vrefs, ZQ, npd, cmp and the supply current) were read for faults that the rows d
        code change, still sees about 0.5 mV of the previous trial, and the first strobe of a bit
        about 9 mV. The comment on the gate gave 2 kohm.
      - Every sense gate is now nfet_01v8_lvt 4/0.15 with pfet_01v8_lvt 24/0.75, 2.9 kohm at
-       0.81 V at ss_cold (68 kohm before). The pfet is longer than the kit's minimum to keep the
+       0.81 V at ss_cold (68 kohm before; DC runs of rawl_sense alone, schematic, in
+       ``doc/runs/sense_residue.rst``). The pfet is longer than the kit's minimum to keep the
        off gate's leakage from npd small at ss_hot and ff, 85 C.
      - calibrate bench, project rows sense_residue_pull_up and sense_residue_pull_down (0.1 mV)
        at every corner; ``doc/runs/sense_residue.rst`` at ss_cold before and after

@@ -2,8 +2,9 @@ Design failures
 ===============
 
 Each failure met while building RAWL, with its cause and the fix that was kept. The figures in
-this log come from schematic runs made while designing (plain ngspice and ``signoff sim`` at one
-corner), not from the sign-off run.
+this log come from runs made while designing (plain ngspice and ``signoff sim`` at one corner),
+not from the sign-off run. They are schematic unless an entry says that the comparator and ladder
+were extracted.
 
 Replicas
 --------
@@ -20,6 +21,13 @@ Pull-up sized against the wrong corner
    240 ohm was not bracketed. The pfet is weakest at ss_cold (1.62 V, -20 C), not at ss_hot.
    The finger was changed to W = 0.6 um, L = 0.16 um with a 30-finger main device, sized at
    ss_cold.
+
+Pull-up strongest at fast, hot and high supply
+   The pull-up's main device of 30 fingers met 264 ohm at ff_cold (280.8 ohm) but came to
+   263.3 ohm at ff, 85 C and 1.98 V, a crossing between the locked corners where the pfet's
+   lower threshold outweighs its lower mobility. The main device is now 29 fingers, 272.4 ohm
+   there and 205.96 ohm for code 63 at ss_cold, and the crossing stays in CI
+   (``signoff/crossing.toml``).
 
 Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
@@ -72,14 +80,14 @@ Pre-start window caught clock feedthrough
    window now starts 25 ns before a falling edge and spans three whole periods.
 
 Residue read inside the clock edge
-   The residue was first read where the strobe's clock edge crosses OVDD/2. On the extracted
+   (comparator and ladder extracted) The residue was first read where the strobe's clock edge crosses OVDD/2. On the extracted
    comparator the falling clock already couples into the bias node there and lifts both inputs,
    so the figure at ss_cold rose from under 1 uV to 0.124 mV, although vsen had settled to
    within 8 uV when the edge began. The residue is now read 0.5 ns earlier, at the start of the
    bench's 1 ns edge, and the kick stays with the comparator's offset.
 
 Pre-start current below zero
-   With the drawn comparator the three-period average before START came out at -0.18 nA at
+   (comparator and ladder extracted) With the drawn comparator the three-period average before START came out at -0.18 nA at
    ss_cold, which the sign-off rejects as a current met only by being negative. Trapezoidal
    integration left the supply current ringing by tens of nA after every clock edge, and a
    stand-in macro with a known 0.5 uA load read 0.78 uA. The calibrate deck now integrates with
@@ -92,6 +100,28 @@ Deck test lost the state machine in a clone
    the state machine's image, which held capitals there, named no file and vvp never started.
    The test now links the image into its run folder under a lower-case name, as the sign-off
    does, and fails when vvp cannot open it.
+
+Comparator layout
+-----------------
+
+Tap column short of the rail
+   The side substrate-tap columns' first metal started 0.04 um above the bottom rail's metal,
+   which gave 4 KLayout and 28 Magic spacing errors. The columns' metal now runs down into the
+   rail.
+
+Contact too near the end of its metal
+   The first contact on the latch-node columns sat 0.03 um from the end of the metal (2 KLayout
+   and 8 Magic errors). The contacts now start 0.06 um in.
+
+Pair dummies kept by LVS
+   With their gates on vss and both diffusions on the tail, the input pair's end dummies were
+   kept by the sign-off and merged into one extra nfet_01v8_lvt, so LVS found 5 devices against
+   4. It drops only a device whose drain, gate and source share one net, so the dummies' gates
+   are now on the tail.
+
+Plot framed wrongly
+   The first ``layout/plot.py`` ignored its zoom box and saved a square image. It now saves with
+   an explicit target box.
 
 Ladder layout
 -------------

@@ -1,4 +1,4 @@
-"""Known-answer runs of the replica and offset decks on stand-in cells from tests/cases."""
+"""Known-answer runs of the replica, offset, ladder and calibrate decks on stand-in cells from tests/cases."""
 import re
 import shutil
 import subprocess
