@@ -1,0 +1,130 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+COPIED = ("rtl", "model", "bench", "tests")
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+# mutants of rawl_fsm and the figure that each must raise
+LOGIC_FAULTS = [
+    "fsm_pu_polarity",
+    "fsm_no_final_compare",
+    "fsm_wrong_bit",
+    "fsm_alarm_updates",
+    "fsm_code_pd_late",
+    "fsm_two_paths",
+    "fsm_restart_on_start",
+    "fsm_start_resets_low",
+]
+RESET_FAULTS = ["fsm_alarm_no_reset"]
+
+
+def run_logic(root, run_dir):
+    environment = dict(os.environ, SIGNOFF_DIR=str(run_dir))
+    return subprocess.run(["bash", "bench/logic.sh"], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=300)
+
+
+def figures(run):
+    found = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            assert match[1] not in found, f"{match[1]} printed twice:\n{run.stdout}"
+            found[match[1]] = match[2]
+    return found
+
+
+def counts(run):
+    assert run.returncode == 0, f"logic.sh failed:\n{run.stdout}{run.stderr}"
+    found = figures(run)
+    assert set(found) == {"failures", "reset_unknowns"}, run.stdout
+    for line in run.stdout.splitlines():
+        assert FIGURE.match(line) or line.startswith("note: "), f"stray line: {line}"
+    return {name: int(value) for name, value in found.items()}
+
+
+def assert_failed(run):
+    assert run.returncode != 0, run.stdout
+    assert figures(run) == {}, run.stdout
+
+
+def project_copy(tmp_path):
+    copy = tmp_path / "copy"
+    for folder in COPIED:
+        shutil.copytree(ROOT / folder, copy / folder,
+                        ignore=shutil.ignore_patterns("__pycache__"))
+    return copy
+
+
+def apply_fault(copy, name):
+    patch = copy / "tests" / "faults" / f"{name}.patch"
+    assert patch.read_text().startswith("Deliberate test bug"), f"{name}.patch has no test-bug header"
+    applied = subprocess.run(["patch", "-p1", "--batch", "--input", str(patch)], cwd=copy,
+                             capture_output=True, text=True, timeout=60)
+    assert applied.returncode == 0, f"{name} did not apply:\n{applied.stdout}{applied.stderr}"
+
+
+def test_design_passes(tmp_path):
+    run = run_logic(ROOT, tmp_path / "run")
+    assert counts(run) == {"failures": 0, "reset_unknowns": 0}
+    tt = (tmp_path / "run" / "logic_tt.log").read_text()
+    assert "run nominal at 240 ohm: done at edge 37" in tt
+    assert "run open after good at 1e+09 ohm: done at edge 22" in tt
+
+
+@pytest.mark.parametrize("name", LOGIC_FAULTS)
+def test_logic_fault_caught(tmp_path, name):
+    copy = project_copy(tmp_path)
+    apply_fault(copy, name)
+    assert counts(run_logic(copy, tmp_path / "run"))["failures"] > 0
+
+
+@pytest.mark.parametrize("name", RESET_FAULTS)
+def test_reset_fault_caught(tmp_path, name):
+    copy = project_copy(tmp_path)
+    apply_fault(copy, name)
+    assert counts(run_logic(copy, tmp_path / "run"))["reset_unknowns"] > 0
+
+
+def test_every_fsm_fault_listed():
+    patches = {path.stem for path in (ROOT / "tests" / "faults").glob("fsm_*.patch")}
+    assert patches == set(LOGIC_FAULTS + RESET_FAULTS)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ff_cold"])
+def test_missing_parameters_fail(tmp_path, corner):
+    copy = project_copy(tmp_path)
+    (copy / "model" / "parameters" / f"{corner}.txt").unlink()
+    assert_failed(run_logic(copy, tmp_path / "run"))
+
+
+@pytest.mark.parametrize("case", ["logic_parameters_unit.txt", "logic_parameters_word.txt",
+                                  "logic_parameters_cut.txt"])
+def test_garbled_parameters_fail(tmp_path, case):
+    copy = project_copy(tmp_path)
+    shutil.copy(copy / "tests" / "cases" / case, copy / "model" / "parameters" / "tt.txt")
+    run = run_logic(copy, tmp_path / "run")
+    assert_failed(run)
+    assert "vvp failed at tt" in run.stderr
+
+
+@pytest.mark.parametrize("source", ["rtl/rawl_fsm.sv", "model/rawl_model.sv",
+                                    "bench/logic_tb.sv", "bench/logic_reset_tb.sv"])
+def test_missing_source_fails(tmp_path, source):
+    copy = project_copy(tmp_path)
+    (copy / source).unlink()
+    assert_failed(run_logic(copy, tmp_path / "run"))
+
+
+def test_cut_source_fails(tmp_path):
+    copy = project_copy(tmp_path)
+    shutil.copy(copy / "tests" / "cases" / "logic_fsm_cut.sv", copy / "rtl" / "rawl_fsm.sv")
+    run = run_logic(copy, tmp_path / "run")
+    assert_failed(run)
+    assert "iverilog failed" in run.stderr
