@@ -29,6 +29,17 @@ Pull-up strongest at fast, hot and high supply
    there and 205.96 ohm for code 63 at ss_cold, and the crossing stays in CI
    (``signoff/crossing.toml``).
 
+Gate drivers leaked at fast, hot and high supply
+   Before START the macro drew 1.19 uA at ff, 85 C and 1.98 V, against the project's 1 uA
+   (``make crossings``). An operating point with one supply a block put 0.53 uA in replica A,
+   0.30 uA in replica C, 0.06 uA in copy B and 0.35 uA in the comparator. A's share is its own
+   off fingers leaking into ZQ. C's came from the second inverter of each gate buffer, whose
+   0.84/0.15 pfet leaks about 37 nA while its output is low. Every inverter pfet in both replica
+   cells is now drawn at L = 0.5 um, which cut C to 0.2 nA and B to 19 nA. The calibrate bench at
+   that crossing now reads 0.86 uA (``signoff sim signoff/crossing.toml calibrate``), with the
+   codes and errors unchanged. C's main gate now reaches 99% of OVDD 6.6 ns after its input at
+   ss_cold, against 150 ns before its strobe.
+
 Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
    deck keeps its results in the constants plot and copies them to variables before printing.
@@ -173,3 +184,21 @@ Waveform file written to the file-system root
    ``SIGNOFF_DIR`` is set for the post script but not inside ngspice, so the deck's first
    ``wrdata $SIGNOFF_DIR/...`` wrote to ``/``. The deck writes to its working folder, which is
    the run folder, and the post script reads it from there.
+
+Model
+-----
+
+Pull-down two codes off at ss_hot
+   The first model set each replica straight onto its sense point and gave codes 32 and 47 at
+   ss_hot, against 33 and 49 on transistors (``make model-parameters``). At code 33 the model
+   put ZQ 0.5 mV above the transistor run, 0.03 mV past the comparator's threshold, and the
+   pull-down followed the one-code slip of copy B. The 0.27 ohm of metal between replica A and
+   the pad was missing, as were the two 0.13 ohm halves of npd. The model now sees every replica
+   through its wire, with each wire's resistance read from rawl_analog at the corner's
+   temperature (``bench/wiring.sp``), and all four corners agree to the code.
+
+Unsupported constructs in Icarus
+   Icarus rejected an unpacked array parameter holding the parameter names and a method call on
+   a function's result (``name(i).substr``). The names are a function, and its result is held
+   in a variable before ``substr``. ``$isunknown`` of a concatenation returned true on known
+   values, so the sweep tests the reduction XOR against X instead.
