@@ -8,7 +8,7 @@ CORNER ?= tt
 VVP := build/rtl/rawl_cosim.vvp
 GDS := build/gds/rawl_comparator.gds build/gds/rawl_ladder.gds
 
-.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold signoff test check clean
+.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise plots flow signoff test check clean
 
 all: rtl
 
@@ -85,6 +85,32 @@ mismatch-ff-cold: rtl layout
 	{ echo "# written by make mismatch-ff-cold on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD): calibrate bench at ff_cold over 10 fixed-seed mismatch samples, signoff sim exit status $$status"; \
 	  cat build/mismatch_ff_cold.log; } > doc/runs/mismatch_ff_cold.txt; \
 	cat doc/runs/mismatch_ff_cold.txt
+
+# comparator input noise at tt from .noise, recorded in doc/runs (not run in CI)
+noise: rtl layout
+	@mkdir -p build doc/runs
+	$(SIGNOFF) sim $(CONFIG) noise --corner tt --samples 0 --out build/noise > build/noise.log 2>&1; \
+	status=$$?; \
+	{ echo "# written by make noise from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout signoff || echo ' with uncommitted changes'): noise bench at tt, preamplifier output noise from 1 kHz to 10 GHz referred to its input, signoff sim exit status $$status"; \
+	  cat build/noise.log; } > doc/runs/noise.txt; \
+	cat doc/runs/noise.txt; \
+	exit $$status
+
+# datasheet plots in doc/, from the replica and offset benches and the model's sweep
+# the model's runs are reused where make model-parameters has left them
+plots: rtl layout
+	@mkdir -p build/plots
+	@for corner in $(MODEL_CORNERS); do \
+	  [ -f build/model_parameters/spec/model/$$corner/model.log ] && [ -f build/model_parameters/spec/model/$$corner/model_parameters.txt ] || { $(MAKE) model-parameters || exit 1; break; }; \
+	done
+	$(SIGNOFF) sim $(CONFIG) replica --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 2 --out build/plots/replica
+	$(SIGNOFF) sim signoff/core.toml offset --corner tt --samples 30 -j 2 --out build/plots/offset
+	$(PYTHON) doc/plots.py --replica build/plots/replica --model build/model_parameters --offset build/plots/offset --out doc
+
+# the state machine through the stock OpenROAD flow, with the routed block's plot in doc/
+flow:
+	bash flow/run.sh
+	$(LAYOUT_PYTHON) flow/plot.py doc/flow.png
 
 signoff: rtl layout
 	$(SIGNOFF) run $(CONFIG)

@@ -61,6 +61,16 @@ while code < 64
   let code = code + 1
 end
 
+* every code's resistance, kept in the run folder
+echo code r_p_ohm r_n_ohm > replica_codes.txt
+let code = 0
+while code < 64
+  let value_p = r_p[code]
+  let value_n = r_n[code]
+  echo $&code $&value_p $&value_n >> replica_codes.txt
+  let code = code + 1
+end
+
 * codes 63 and 0 with onh off
 alter vonh dc = 0
 op

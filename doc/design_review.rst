@@ -43,18 +43,22 @@ First review
        strong or code 63 still too weak, then the pull-down search is skipped and both codes are
        kept.
      - FSM testbench (open, shorted, out-of-range cases), ``make zq-open`` at tt recorded in
-       ``doc/runs/zq_open_tt.txt``; the logic bench around the model (pending)
+       ``doc/runs/zq_open_tt.txt``; the logic bench around the model with the reference open,
+       shorted, at 216 and 264 ohm at the parameters of all four corners (logic_failures); the
+       model bench (model_range_216_264, model_alarm_open_shorted)
    * - 4
      - minor
      - At 1.98 V the 1.8 V devices and the fastest standard-cell Liberty (1.95 V) are used 30 mV
        beyond their stated range.
      - Stated in the datasheet. The flow keeps extra hold margin at its fast corner.
-     - datasheet; flow bench (pending)
+     - datasheet (Operating range); flow bench with 0.3 ns of hold margin at the ff 1.95 V
+       Liberty (flow_slack_fast)
    * - 5
      - minor
      - After DONE with the clock running, about 27 flip-flops draw about 6 uA.
      - The state machine's clock is gated after DONE and the comparator strobe follows cmp_en.
-     - calibrate bench (idd_idle_ua); flow power report (pending)
+     - calibrate bench (idd_idle_ua); the flow bench's power run with the gate's enable at 0
+       (idle_current_ua, in the datasheet)
    * - 6
      - minor
      - A code update during traffic across 011111 to 100000 with bit skew briefly gives the
@@ -110,8 +114,8 @@ Second review
      - Two binding rows of the project on the replica bench with the half finger off, worse of
        both cells: r_main_ohm at least 264 and r_full_ohm at most 216 at every corner. ff_cold
        binds the main device, and ss_cold (not ss_hot) binds the full code of the pull-up.
-     - replica bench (replica_range_main, replica_range_full); the model's run at 216 and
-       264 ohm at every corner (pending)
+     - replica bench (replica_range_main, replica_range_full); the model bench's sweep from 216
+       to 264 ohm at every corner (model_range_216_264)
 
 Review of the first circuit
 ---------------------------
@@ -192,14 +196,18 @@ Review of the layout, model, logic-bench and flow sections of the plan
        R_ZQ = 241 ohm, B at code 16 gives 4.189 mS and C ends at code 20, where 1/R_ZQ gives 19.
      - The bench's expectation scans all 64 codes with the model's own decisions, the
        pull-down against V_npd with B at the expected pull-up code and h = 1.
-     - logic bench (logic_failures), not built yet and listed in ``signoff/pending``
+     - logic bench (logic_failures) at tt, with its reference runs repeated at the other three
+       corners' parameters; ``tests/test_logic.py`` runs it on the design and on eight
+       state-machine mutants, each caught
    * - 11
      - serious
      - A slip in a replica or the comparator moves the model's parameters and the transistors
        together, so model_agreement cannot catch it.
      - The model fault is judged on a figure of the model: a main device of 24 fingers in
        rawl_preplica makes the model raise ALARM at 216 ohm at ss_cold.
-     - model bench (alarms_in_range), not built yet and listed in ``signoff/pending``
+     - model bench, project row model_range_216_264 at every corner, with the fault
+       ``tests/faults/preplica_main24.patch`` (24 of 29 fingers, since the main device is now 29)
+       as a ``[[fault]]`` of ``signoff/rawl.toml``
    * - 12
      - serious
      - An input pair row A B B A A B B A gives one side three drain strips, two at the row's
@@ -222,5 +230,7 @@ Review of the layout, model, logic-bench and flow sections of the plan
      - Idle logic current under 1 uA cannot hold, since the reset and START synchronisers and
        the clock gate's latch keep clocking at 10 MHz (about 1.3 uA).
      - The budget is about 2 uA, measured with the clock enable held at 0.
-     - flow power report in the datasheet, not built yet (the flow rows are in
-       ``signoff/pending``)
+     - the flow bench's power run on the routed block at the typical Liberty, with the gate's
+       enable held at 0 and static inputs (idle_current_ua, in the datasheet). The clock tree's
+       ungated part is built of the smallest clock buffers with no latency balancing, because
+       the stock tree's clkbuf_16 cells alone drew about 9 uA in idle.

@@ -202,3 +202,19 @@ Unsupported constructs in Icarus
    a function's result (``name(i).substr``). The names are a function, and its result is held
    in a variable before ``substr``. ``$isunknown`` of a concatenation returned true on known
    values, so the sweep tests the reduction XOR against X instead.
+
+Flow
+----
+
+Idle logic current of 11.4 uA with the clock gated
+   With the stock clock tree the routed state machine drew 11.4 uA at the typical Liberty with
+   the gate's enable held at 0 (``bash flow/run.sh``). The tree ahead of the gate was built of
+   clkbuf_16 cells, with three delay buffers that balanced it against the gated branch, and all
+   of it toggles in idle. The tree is now built of clkbuf_1 and clkbuf_2 only, with no insertion
+   delay and no dummy loads, and idle came to 2.08 uA: 1.12 uA in the five free-running
+   flip-flops, 0.14 uA in the gate and 0.82 uA in three clock buffers.
+
+Tie cells toggled in the power report
+   The power engine treats the outputs of the constant cells as inputs with a default activity,
+   which inflated the idle figure. The idle run sets every input static, with RST_N high and the
+   gate's enable at 0.

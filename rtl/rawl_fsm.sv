@@ -64,16 +64,22 @@ module rawl_fsm (
 
     // clock gate
     logic clock_enable;
-    logic clock_enable_latched;
     logic gated_clock;
 
     assign clock_enable = (state != IDLE) || start_edge;
+
+`ifdef RAWL_CLOCK_GATE_CELL
+    // the layout flow takes the kit's integrated gate, which it times as one cell
+    sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clock));
+`else
+    logic clock_enable_latched;
 
     always_latch
         if (!clk)
             clock_enable_latched = clock_enable;
 
     assign gated_clock = clk & clock_enable_latched;
+`endif
 
     // comparator decisions
     // cmp is high when the sensed node is above OVDD/2
