@@ -9,6 +9,20 @@ Wall-clock times on the 8-core build machine, one ngspice thread a run.
    * - Run
      - Wall time
      - Source
+   * - ``.ci/run`` whole, clean clone of commit 0ed436e, empty HOME (model, logic bench, flow and
+       their faults added)
+     - 10 min 41 s (CPU time not recorded); ``signoff/rawl.toml`` took 5 min 15 s for its rows
+       and 2 min 25 s for its four faults
+     - CI run, 2026-12-23
+   * - model bench, one corner (replica, wiring, offset and calibrate decks, then the model)
+     - 75 s to 83 s, of which the calibrate deck 64 s to 71 s
+     - the same CI run, the bench's own notes in each corner's ``command.log``
+   * - flow bench (``bash flow/run.sh``, flow, per-corner timing and power)
+     - 2 min 17 s to 2 min 29 s over three runs
+     - the tree committed as f95b1ed, 2026-12-23
+   * - ``signoff run signoff/rawl.toml`` alone, with the model, logic and flow benches
+     - 9 min 23 s (43 min 52 s of CPU)
+     - sign-off run of the tree committed as f95b1ed, 2026-12-23
    * - ``.ci/run`` whole, clean clone of commit 37d1a0c, empty HOME (drawn core extracted)
      - 7 min 0 s (41 min 48 s of CPU)
      - CI run, 2026-12-23

@@ -32,11 +32,12 @@ DONE rises, and only when both searches ended in range.
 
 ## Results
 
-Figures from the CI run (`.ci/run` on a clean clone of commit 37d1a0c, which ran
-`signoff run` on `signoff/rawl.toml`, `signoff/core.toml` and `signoff/crossing.toml`), over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and
-ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. The comparator and the ladder are drawn
-and simulated extracted (capacitance only). The replicas and sense gates are schematic, with
-estimated wire loads between the blocks.
+Figures from the CI run of commit 0ed436e (`.ci/run` on a clean clone, which ran `signoff run` on
+`signoff/rawl.toml`, `signoff/core.toml` and `signoff/crossing.toml`), over the corners tt
+(1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ss_cold (1.62 V, -20 C), with
+fixed-seed mismatch at tt. The comparator and the ladder are drawn and simulated extracted
+(capacitance only). The replicas and sense gates are schematic, with estimated wire loads between
+the blocks. `doc/datasheet.rst` gives every row with its source and the figures at each corner.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -54,18 +55,22 @@ estimated wire loads between the blocks.
 | Ladder vref, 3 sigma about the mean, 30 samples, extracted | within 0.2% | -0.130% to +0.149% | tt |
 | Clock edges from START to DONE | at most 48 | 37 | every corner |
 | Average OVDD current during calibration | at most 8 mA | 3.08 mA | tt |
-| OVDD current before START | at most 1 uA | 0.0005 uA to 0.031 uA | ss_hot |
+| OVDD current before START | at most 1 uA | 0.0005 uA to 0.025 uA, and 0.86 uA at ff, 85 C, 1.98 V | the crossing |
 | Sense residue at the deciding strobe | at most 0.1 mV | 0.0010 mV | ss_hot |
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
+| Model codes against transistor codes | within 1 LSB | 0 LSB | every corner |
+| Model calibrations with ALARM, 216 to 264 ohm | 0 | 0 | every corner |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
+| Routed state machine, worst slack with 5% derate | at least 0 | 0.970 ns slow, 0.296 ns fast (hold) | fast |
+| Routing DRC, unrouted nets, antenna violations | 0 | 0 | |
 
 The codes found are 17 and 20 at tt, 33 and 49 at ss_hot, 6 and 5 at ff_cold, and 49 and 27 at
-ss_cold. The drawn comparator is 1114 um^2 with 131 fF of extracted wiring, the ladder 5373 um^2
-with 131 fF, both clean in KLayout's and Magic's DRC and matched in LVS. Off the locked corners,
-`make crossings` runs the replica, offset and calibrate benches at eight crossings
-(`doc/runs/crossings.rst`), and every row is met there except the OVDD current before START at
-ff, 85 C and 1.98 V (1.19 uA), which `signoff/crossing.toml` keeps in CI and `signoff/pending`
-lists. The real-number model, the state machine's logic bench and its OpenROAD flow are not built
-yet and stand in `signoff/pending`.
+ss_cold, and the real-number model finds the same codes at every corner. The drawn comparator is
+1114 um^2 and the ladder 5373 um^2, both clean in KLayout's and Magic's DRC and matched in LVS.
+The routed state machine is 374 cells in 6675 um^2 and draws 2.08 uA in idle with its clock gated.
+Off the locked corners, `make crossings` runs the replica, offset and calibrate benches at eight
+crossings (`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply
+crossing in CI.
 
 ![The drawn comparator (left) and ladder (right)](doc/core.png)
 
@@ -75,7 +80,7 @@ yet and stand in `signoff/pending`.
 |---|---|---|
 | OVDD, VSS | supply | 1.62 V to 1.98 V |
 | ZQ | analog | pad to the 240 ohm, 1% reference to VSS |
-| CLK | in | 10 MHz; gated inside after DONE, only the START synchroniser runs |
+| CLK | in | 10 MHz; gated inside after DONE, so that only the reset and START synchronisers run |
 | RST_N | in | asynchronous reset, released through two flip-flops; codes 100000, DONE and ALARM low |
 | START | in | a synchronised rising edge begins one run and clears DONE and ALARM |
 | CODE_PU[5:0], CODE_PD[5:0] | out | driver codes, changed together on the edge that raises DONE |
@@ -84,9 +89,9 @@ yet and stand in `signoff/pending`.
 
 START must be given while the interface idles. The host raises START and waits for the rising
 edge of DONE. START held high after a run never starts another one, and an edge during a run is
-ignored. A run takes 36 clock periods from the first edge that samples START. After an
-out-of-range pull-up search the pull-down search is skipped and DONE rises after 21 periods
-(both counts from the state machine testbench in Icarus, `make test`).
+ignored. DONE rises on the 37th rising clock edge after START rises, or on the 22nd after an
+out-of-range pull-up search, when the pull-down search is skipped (`doc/datasheet.rst` gives the
+phases).
 
 ## Use
 
@@ -95,12 +100,16 @@ make calibrate     # one calibration at tt: codes, pull-up and pull-down errors
 make check         # builds from source, runs the sign-off and the tests, prints signoff/pending
 ```
 
-`make replica`, `make offset` and `make calibrate CORNER=ss_hot` run one bench at one corner.
-`make layout` draws the comparator and the ladder into `build/gds/`, and `make plot` redraws
-`doc/core.png` from them. Three longer runs are recorded in `doc/runs/` rather than run in CI:
+`make replica`, `make offset`, `make model` and `make calibrate CORNER=ss_hot` run one bench at
+one corner. `make layout` draws the comparator and the ladder into `build/gds/`, and `make plot`
+redraws `doc/core.png` from them. `make flow` runs the state machine through the OpenROAD flow and
+redraws `doc/flow.png`. `make model-parameters` rewrites the model's parameters at the four
+corners in `model/parameters/`, which the logic bench reads, and `make plots` redraws the
+datasheet's curves. Four longer runs are recorded in `doc/runs/` rather than run in CI:
 `make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
-crossings between the locked corners) and `make mismatch-ff-cold` (the calibration over
-10 mismatch samples at ff_cold, the corner with the largest step).
+crossings between the locked corners), `make mismatch-ff-cold` (the calibration over
+10 mismatch samples at ff_cold, the corner with the largest step) and `make noise` (the
+comparator's noise estimate).
 
 ## Requirements
 
@@ -110,9 +119,10 @@ crossings between the locked corners) and `make mismatch-ff-cold` (the calibrati
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
 | KLayout's Python module (`$PYTHON_EXE`) | `layout/core.py` and `layout/plot.py` |
 | Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
-| Icarus Verilog 13 | the state machine in d_cosim and its testbench |
+| Icarus Verilog 13 | the state machine in d_cosim, the model and the logic bench |
+| OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the state machine's flow |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models |
-| Python 3 with pytest | the calibrate bench's digital figures and the tests |
+| Python 3 with pytest and matplotlib | the model bench, the calibrate bench's digital figures, the plots and the tests |
 
 ## Contents
 
@@ -121,7 +131,9 @@ crossings between the locked corners) and `make mismatch-ff-cold` (the calibrati
 | `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
 | `layout/` | `core.py`, which draws the comparator and the ladder, and `plot.py`, which draws `doc/core.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, and `rawl_cosim.sv`, its d_cosim wrapper |
-| `bench/` | the calibrate, replica, offset and ladder decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, and `crossings.toml` for `make crossings` |
+| `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
+| `bench/` | the calibrate, replica, offset, ladder, wiring and noise decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`) and `crossings.toml` for `make crossings` |
+| `flow/` | the OpenROAD flow's configuration and constraints, `run.sh`, the per-corner timing and power script, the report reader and the plot |
 | `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the drawn core, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
-| `tests/` | the state machine's testbench, tests of `calibrate_post.py`, known-answer tests of the decks on stand-in cells, cases and planted faults |
-| `doc/` | the design review, the failure log and recorded runs |
+| `tests/` | the state machine's testbench, tests of `calibrate_post.py`, the model, the model bench, the logic bench, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
+| `doc/` | the datasheet with its plots, the design review, the failure log and recorded runs |
