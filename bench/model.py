@@ -14,8 +14,8 @@ sys.path.insert(0, str(ROOT / "bench"))
 import calibrate_post  # noqa: E402
 
 MODEL_SOURCES = ("model/rawl_model.sv", "rtl/rawl_fsm.sv", "bench/model_sweep.sv")
-COSIM_SOURCES = ("rtl/rawl_fsm.sv", "rtl/rawl_cosim.sv")
 COSIM_PATH = "$ROOT/build/rtl/rawl_cosim.vvp"
+COSIM_IMAGE = ROOT / "build" / "rtl" / "rawl_cosim.vvp"
 PARAMETER_FILE = "model_parameters.txt"
 CODE_MAX = 63
 
@@ -175,8 +175,12 @@ def run_deck(name, folder, header, netlist):
     work.mkdir(exist_ok=True)
     (work / "deck.sp").write_text(deck_text(name, header, netlist))
     if name == "calibrate":
-        # ngspice lower-cases d_cosim's sim_args, so the image lies beside the deck under a lower-case name
-        compile_image(COSIM_SOURCES, "rawl_cosim", work / "rawl_cosim.vvp")
+        # ngspice lower-cases d_cosim's sim_args, so make rtl's image is linked beside the deck under a lower-case name
+        if not COSIM_IMAGE.is_file():
+            raise BenchError(f"{COSIM_IMAGE} is missing; run make rtl")
+        link = work / "rawl_cosim.vvp"
+        link.unlink(missing_ok=True)
+        link.symlink_to(COSIM_IMAGE)
     output = run(["ngspice", "-b", "deck.sp"], work, work / "ngspice.log", DECK_TIMEOUT[name])
     check_log((work / "ngspice.log").read_text(), f"the {name} deck")
     return output, work

@@ -387,7 +387,7 @@ after DONE is the macro's with CLK running, analog part only.
 .. figure:: replica_resistance.png
 
    Replica resistance at OVDD/2 against code at the four corners, half finger on (replica bench,
-   schematic, ``make plots``).
+   schematic, ``make plots`` on the tree committed as f95b1ed).
 
 Model
 -----
@@ -443,7 +443,7 @@ less than 0.1 s.
 .. figure:: model_error.png
 
    Calibrated driver error against the reference from 216 to 264 ohm at the four corners
-   (model sweep, ``make plots``).
+   (model, ``make plots`` on the tree committed as f95b1ed).
 
 Comparator
 ----------
@@ -455,7 +455,7 @@ untrimmed and set by the pair's area.
 .. figure:: offset_samples.png
 
    Offset of the extracted comparator over 30 fixed-seed mismatch samples at tt (offset bench,
-   ``make plots``).
+   ``make plots`` on the tree committed as f95b1ed).
 
 The input-referred noise is an estimate, because ngspice has no periodic noise analysis. A
 ``.noise`` run of the extracted comparator at tt with the latch in reset (``make noise``,
@@ -471,7 +471,7 @@ State machine
 -------------
 
 The state machine is ``rtl/rawl_fsm.sv``. Its routed block for sky130_fd_sc_hd
-(``flow/run.sh``, the stock OpenROAD flow) has 374 cells, 75 of them taps, in a core of
+(the flow bench, ``flow/run.sh``, the stock OpenROAD flow, in the CI run of 0ed436e) has 374 cells, 75 of them taps, in a core of
 5886 um^2 and a die of 6675 um^2. The clock gate is the kit's sky130_fd_sc_hd__dlclkp cell, timed
 as a gate. With the gate's enable held at 0 and static inputs, the block draws 2.08 uA at the
 typical Liberty (tt_025C_1v80, 10 MHz): 1.12 uA in the five free-running synchroniser flip-flops,
@@ -485,7 +485,7 @@ flow's default activity.
 Drawn core
 ----------
 
-.. list-table::
+.. list-table:: Drawn cells (extracted, ``signoff/core.toml`` in the CI run of 0ed436e)
    :header-rows: 1
    :widths: 30 25 20 25
 
@@ -504,4 +504,4 @@ Drawn core
 
 .. figure:: core.png
 
-   The drawn comparator (left) and ladder (right) (``make plot``).
+   The drawn comparator (left) and ladder (right) (``make plot``, layout of 88089c6).

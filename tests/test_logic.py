@@ -104,8 +104,8 @@ def test_missing_parameters_fail(tmp_path, corner):
     assert_failed(run_logic(copy, tmp_path / "run"))
 
 
-@pytest.mark.parametrize("case", ["logic_parameters_unit.txt", "logic_parameters_word.txt",
-                                  "logic_parameters_cut.txt"])
+# the model's own bad parameter files, seen through the logic bench's script
+@pytest.mark.parametrize("case", ["model_garbled.txt", "model_word.txt", "model_missing.txt"])
 def test_garbled_parameters_fail(tmp_path, case):
     copy = project_copy(tmp_path)
     shutil.copy(copy / "tests" / "cases" / case, copy / "model" / "parameters" / "tt.txt")
@@ -124,7 +124,8 @@ def test_missing_source_fails(tmp_path, source):
 
 def test_cut_source_fails(tmp_path):
     copy = project_copy(tmp_path)
-    shutil.copy(copy / "tests" / "cases" / "logic_fsm_cut.sv", copy / "rtl" / "rawl_fsm.sv")
+    source = copy / "rtl" / "rawl_fsm.sv"
+    source.write_text("".join(source.read_text().splitlines(keepends=True)[:105]))
     run = run_logic(copy, tmp_path / "run")
     assert_failed(run)
     assert "iverilog failed" in run.stderr

@@ -56,8 +56,8 @@ def test_model_wire(sweep_image):
     assert run[2] == 18
 
 
-@pytest.mark.parametrize("case", ["model_missing.txt", "model_garbled.txt", "model_negative.txt",
-                                  "model_unknown.txt", "no_such_file.txt"])
+@pytest.mark.parametrize("case", ["model_missing.txt", "model_garbled.txt", "model_word.txt",
+                                  "model_negative.txt", "model_unknown.txt", "no_such_file.txt"])
 def test_model_refuses_bad_parameters(sweep_image, case):
     run = sweep(sweep_image, CASES / case)
     assert run.returncode != 0
@@ -159,3 +159,11 @@ def test_bench_refuses_a_missing_netlist(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
     assert model.main([]) == 1
+
+
+def test_bench_refuses_a_missing_state_machine_image(monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "COSIM_IMAGE", tmp_path / "no_such.vvp")
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    with pytest.raises(model.BenchError, match="make rtl"):
+        model.run_deck("calibrate", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
