@@ -387,7 +387,7 @@ after DONE is the macro's with CLK running, analog part only.
 .. figure:: replica_resistance.png
 
    Replica resistance at OVDD/2 against code at the four corners, half finger on (replica bench,
-   schematic, ``make plots`` on the tree committed as f95b1ed).
+   schematic, ``make plots`` at commit 7a2d213).
 
 Model
 -----
@@ -443,7 +443,7 @@ less than 0.1 s.
 .. figure:: model_error.png
 
    Calibrated driver error against the reference from 216 to 264 ohm at the four corners
-   (model, ``make plots`` on the tree committed as f95b1ed).
+   (model, ``make plots`` at commit 7a2d213).
 
 Comparator
 ----------
@@ -455,10 +455,10 @@ untrimmed and set by the pair's area.
 .. figure:: offset_samples.png
 
    Offset of the extracted comparator over 30 fixed-seed mismatch samples at tt (offset bench,
-   ``make plots`` on the tree committed as f95b1ed).
+   ``make plots`` at commit 7a2d213).
 
 The input-referred noise is an estimate, because ngspice has no periodic noise analysis. A
-``.noise`` run of the extracted comparator at tt with the latch in reset (``make noise``,
+``.noise`` run of the extracted comparator at tt with the latch in reset (``make noise`` at commit 7a2d213,
 ``doc/runs/noise.txt``) gives 159 uV rms for the comparator alone over the preamplifier's noise
 bandwidth of 99 MHz, against an 8 mV offset limit. The thermal noise of the four poly loads was
 also worked by hand as 4kTR per load referred through the pair's transconductance, 29 uV rms.
