@@ -91,8 +91,18 @@ def write_parameters(path, parameters, corner):
 
 
 def read_runs(text):
-    runs = [(match[1], float(match[2]), int(match[3]), int(match[4]), int(match[5]), int(match[6]))
-            for match in map(RUN.match, text.splitlines()) if match]
+    """[(label, r_zq, code_pu, code_pd, alarm, cycles)] of the model sweep's output."""
+    runs = []
+    for line in text.splitlines():
+        if not line.startswith("run "):
+            continue
+        match = RUN.match(line.strip())
+        if not match:
+            raise BenchError(f"the model sweep printed a run that cannot be read: '{line.strip()}'")
+        run = (match[1], float(match[2]), int(match[3]), int(match[4]), int(match[5]), int(match[6]))
+        if max(run[2:4]) > CODE_MAX:
+            raise BenchError(f"the model sweep printed a code above {CODE_MAX}: '{line.strip()}'")
+        runs.append(run)
     if "model_sweep finished" not in text:
         raise BenchError("the model sweep did not finish")
     labels = [run[0] for run in runs]

@@ -10,6 +10,9 @@ import statistics
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import model  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ff_cold", "ss_cold")
 CODES = 64
 REFERENCES_OHM = (216.0, 240.0, 264.0)
@@ -27,8 +30,6 @@ REPLICA_FILE = "replica_codes.txt"
 REPLICA_HEADER = ["code", "r_p_ohm", "r_n_ohm"]
 PARAMETER_FILE = "model_parameters.txt"
 MODEL_LOG = "model.log"
-RUN = re.compile(r"^run (nominal|sweep|open|shorted) r_zq_ohm=(\S+) code_pu=(\d+) code_pd=(\d+) "
-                 r"alarm=([01]) cycles=(\d+)$")
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<vdd>[0-9.]+)_sample_(?P<seed>\d+)$")
 
@@ -103,26 +104,12 @@ def read_parameters(path):
 
 
 def read_sweep(path):
-    """[(r_zq, code_pu, code_pd, alarm)] of the sweep runs in the model's log."""
-    text = read_text(path)
-    runs = []
-    for line in text.splitlines():
-        if not line.startswith("run"):
-            continue
-        match = RUN.match(line.strip())
-        if not match:
-            raise InputError(f"{path}: cannot read the line '{line.strip()}'")
-        if match[1] != "sweep":
-            continue
-        code_pu, code_pd = int(match[3]), int(match[4])
-        if code_pu >= CODES or code_pd >= CODES:
-            raise InputError(f"{path}: code out of range in '{line.strip()}'")
-        runs.append((number(match[2], path), code_pu, code_pd, int(match[5])))
-    if "model_sweep finished" not in text:
-        raise InputError(f"{path}: the model sweep did not finish")
-    if len(runs) < 2:
-        raise InputError(f"{path}: {len(runs)} sweep runs, fewer than 2")
-    return runs
+    """[(r_zq, code_pu, code_pd, alarm)] of the sweep runs in the model's log, read as the model bench reads it."""
+    try:
+        runs = model.read_runs(read_text(path))
+    except model.BenchError as error:
+        raise InputError(f"{path}: {error}")
+    return [(r_zq, code_pu, code_pd, alarm) for label, r_zq, code_pu, code_pd, alarm, _ in runs if label == "sweep"]
 
 
 def driver_ohm(parameters, side, code):

@@ -141,6 +141,12 @@ def test_read_runs_refuses_an_unfinished_or_short_sweep():
     assert len(model.read_runs(text + "\nmodel_sweep finished\n")) == 5
     with pytest.raises(model.BenchError):
         model.read_runs(text)
+    garbled = text.replace("code_pu=1 code_pd=1 alarm=0 cycles=37\nrun sweep r_zq_ohm=264", "code_pu=1x code_pd=1 alarm=0 cycles=37\nrun sweep r_zq_ohm=264")
+    assert garbled != text
+    with pytest.raises(model.BenchError):
+        model.read_runs(garbled + "\nmodel_sweep finished\n")
+    with pytest.raises(model.BenchError):
+        model.read_runs(text.replace("code_pd=1", "code_pd=64", 1) + "\nmodel_sweep finished\n")
     without_open = "\n".join(line for line in text.splitlines() if "open" not in line)
     with pytest.raises(model.BenchError):
         model.read_runs(without_open + "\nmodel_sweep finished\n")

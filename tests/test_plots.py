@@ -137,7 +137,7 @@ def test_main_draws(tmp_path):
 def test_main_bad_input_fails(tmp_path, capsys):
     arguments = run_folders(tmp_path, model_log="plots_model_garbled.log")
     assert plots.main(arguments) == 1
-    assert "cannot read the line" in capsys.readouterr().err
+    assert "a run that cannot be read" in capsys.readouterr().err
     assert not (tmp_path / "doc").exists()
 
 
