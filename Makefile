@@ -6,7 +6,8 @@ CONFIG := signoff/rawl.toml
 comma := ,
 CORNER ?= tt
 VVP := build/rtl/rawl_cosim.vvp
-GDS := build/gds/rawl_comparator.gds build/gds/rawl_ladder.gds
+DRAWN := rawl_comparator rawl_ladder
+GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise plots flow signoff test check clean
 
@@ -20,8 +21,8 @@ $(VVP): rtl/rawl_fsm.sv rtl/rawl_cosim.sv
 
 layout: $(GDS)
 
-$(GDS) &: layout/core.py
-	$(LAYOUT_PYTHON) layout/core.py
+build/gds/%.gds: layout/%.py layout/primitives.py
+	$(LAYOUT_PYTHON) $<
 
 # the plot of the drawn core in doc/
 plot: layout

@@ -217,7 +217,7 @@ Review of the layout, model, logic-bench and flow sections of the plan
        an end dummy on each side whose diffusions both sit on the tail. The dummies' gates are
        on the tail too, because the sign-off drops a dummy only when its drain, gate and source
        share one net.
-     - ``layout/core.py``; lvs and the extracted offset row of ``signoff/core.toml``
+     - ``layout/rawl_comparator.py``; lvs and the extracted offset row of ``signoff/core.toml``
    * - 13
      - moderate
      - One via missing from an array as the layout fault still connects, passes LVS and moves

@@ -117,7 +117,7 @@ comparator's noise estimate).
 |---|---|
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off, and `SIGNOFF OPEN` means that everything failing is listed in `signoff/pending` |
 | ngspice 45 with XSPICE and d_cosim (ivlng) | every bench |
-| KLayout's Python module (`$PYTHON_EXE`) | `layout/core.py` and `layout/plot.py` |
+| KLayout's Python module (`$PYTHON_EXE`) | the layout scripts in `layout/` |
 | Magic and Netgen | DRC, LVS and extraction, run by `signoff` |
 | Icarus Verilog 13 | the state machine in d_cosim, the model and the logic bench |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the state machine's flow |
@@ -129,7 +129,7 @@ comparator's noise estimate).
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
-| `layout/` | `core.py`, which draws the comparator and the ladder, and `plot.py`, which draws `doc/core.png` |
+| `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, and `rawl_cosim.sv`, its d_cosim wrapper |
 | `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
 | `bench/` | the calibrate, replica, offset, ladder, wiring and noise decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`) and `crossings.toml` for `make crossings` |
