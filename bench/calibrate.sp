@@ -121,16 +121,22 @@ echo "idd_avg_ma = $&idd_avg_ma"
 echo "idd_idle_ua = $&idd_idle_ua"
 
 * driver resistance after done, R = (OVDD/2)/I
-meas tran i_pu avg i(vholdpu) from=5.8u to=6u
-meas tran i_pd avg i(vholdpd) from=5.8u to=6u
-let r_pu_ohm = half/i_pu
-let r_pd_ohm = -half/i_pd
-let pu_error_pct = 100*(r_pu_ohm - 240)/240
-let pd_error_pct = 100*(r_pd_ohm - 240)/240
-echo "r_pu_ohm = $&r_pu_ohm"
-echo "r_pd_ohm = $&r_pd_ohm"
-echo "pu_error_pct = $&pu_error_pct"
-echo "pd_error_pct = $&pd_error_pct"
+* read only once DONE is high, because before it the drivers hold the reset codes
+meas tran done_level find v(done) at=5.8u
+if done_level > half
+  meas tran i_pu avg i(vholdpu) from=5.8u to=6u
+  meas tran i_pd avg i(vholdpd) from=5.8u to=6u
+  let r_pu_ohm = half/i_pu
+  let r_pd_ohm = -half/i_pd
+  let pu_error_pct = 100*(r_pu_ohm - 240)/240
+  let pd_error_pct = 100*(r_pd_ohm - 240)/240
+  echo "r_pu_ohm = $&r_pu_ohm"
+  echo "r_pd_ohm = $&r_pd_ohm"
+  echo "pu_error_pct = $&pu_error_pct"
+  echo "pd_error_pct = $&pd_error_pct"
+else
+  echo "DONE is low when the driver units are read"
+end
 
 * codes, cycles, the calibrated flag and the sense residue come from calibrate_post.py
 set wr_singlescale

@@ -88,19 +88,23 @@ let r_main_p = half/i(vout_p)
 let r_main_n = -half/i(vout_n)
 destroy all
 
-* monotonicity over both cells
-let nonmonotonic = 0
+* monotonicity, each cell and both
+let nonmonotonic_p = 0
+let nonmonotonic_n = 0
 let code = 0
 while code < 63
   if r_p[code + 1] >= r_p[code]
-    let nonmonotonic = nonmonotonic + 1
+    let nonmonotonic_p = nonmonotonic_p + 1
   end
   if r_n[code + 1] >= r_n[code]
-    let nonmonotonic = nonmonotonic + 1
+    let nonmonotonic_n = nonmonotonic_n + 1
   end
   let code = code + 1
 end
+let nonmonotonic = nonmonotonic_p + nonmonotonic_n
 echo nonmonotonic_steps = $&nonmonotonic
+echo nonmonotonic_p_steps = $&nonmonotonic_p
+echo nonmonotonic_n_steps = $&nonmonotonic_n
 
 * step between the codes that bracket 240 ohm, the largest if more than one pair does
 let step_p = -1

@@ -25,7 +25,7 @@ xbias_clamp bias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0
 xtail tail bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice the diode, 34 uA at tt, vdsat near 0.1 V leaves 0.14 V to spare at ss_cold
 
 * input pair
-* each side is four instances so that every device draws its own mismatch (abba row in layout)
+* each side is four instances so that every device draws its own mismatch (drawn as one row A A B B B B A A)
 xpair_p1 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.75 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 7.5 um2, four a side give 30 um2 and 1.5 mV pair sigma
 xpair_p2 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.75 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as above
 xpair_p3 pre_n inp tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.75 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as above

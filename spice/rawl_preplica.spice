@@ -5,7 +5,7 @@
 * its output is low, and the gates have a whole clock cycle to settle before a strobe.
 xinvh_n gateh onh vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, one series pair
 xinvh_p gateh onh ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage
-xinv6_n gate6 on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 29 fingers settle to 1% in 0.7 ns
+xinv6_n gate6 on6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 28 fingers settle to 1% in 0.7 ns
 xinv6_p gate6 on6 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage
 xinv5_n gate5 on5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 32 fingers settle to 1% in 0.7 ns
 xinv5_p gate5 on5 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage
@@ -20,12 +20,12 @@ xinv1_p gate1 on1 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 
 xinv0_n gate0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 1 finger
 xinv0_p gate0 on0 ovdd ovdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long for low leakage
 
-* main device of 29 unit fingers
-* the pfet is strongest at ff, 85 C and 1.98 V, where 29 fingers alone are 272 ohm (limit 264)
+* main device of 28 unit fingers
+* The pfet is strongest at ff, 85 C and 1.98 V, where 28 fingers alone are 282 ohm (limit 264)
+* and 264 ohm gives code 1, so a short calibration has a step left at both range ends.
 xmain16 ovdd out gate6 rawl_preplica_leg16
 xmain8 ovdd out gate6 rawl_preplica_leg8
 xmain4 ovdd out gate6 rawl_preplica_leg4
-xmain1 ovdd out gate6 rawl_preplica_leg1
 
 * binary legs
 xleg5 ovdd out gate5 rawl_preplica_leg32

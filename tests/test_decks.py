@@ -49,6 +49,8 @@ STEP_WEAK_PCT = 100 * (1 / 4.125e-3 - 1 / 4.175e-3) / 240
 def test_replica_known(tmp_path):
     figures, _ = run_deck("replica.sp", "replica_known.spice", tmp_path)
     assert figures["nonmonotonic_steps"] == 0
+    assert figures["nonmonotonic_p_steps"] == 0
+    assert figures["nonmonotonic_n_steps"] == 0
     assert figures["bracket_p_code"] == 16
     assert figures["bracket_n_code"] == 42
     assert figures["step_p_pct"] == pytest.approx(STEP_STRONG_PCT, rel=1e-3)
@@ -70,9 +72,14 @@ def test_replica_cells_exchanged(tmp_path):
     assert figures["r_full_ohm"] == pytest.approx(1 / 5.15e-3, rel=1e-3)
 
 
-def test_replica_swapped_codes(tmp_path):
-    figures, _ = run_deck("replica.sp", "replica_swapped.spice", tmp_path)
+@pytest.mark.parametrize("case, steps_p, steps_n", [("replica_swapped.spice", 1, 0),
+                                                    ("replica_swapped_n.spice", 0, 1)])
+def test_replica_swapped_codes(tmp_path, case, steps_p, steps_n):
+    # each cell's own count, with the swapped codes in one cell and then the other
+    figures, _ = run_deck("replica.sp", case, tmp_path)
     assert figures["nonmonotonic_steps"] == 1
+    assert figures["nonmonotonic_p_steps"] == steps_p
+    assert figures["nonmonotonic_n_steps"] == steps_n
 
 
 def test_replica_without_bracket_gives_no_step(tmp_path):
@@ -121,3 +128,137 @@ def test_calibrate_prestart_current(tmp_path, case, current_ua):
 def test_missing_cell_fails(tmp_path):
     with pytest.raises(AssertionError):
         run_deck("offset.sp", "no_such_case.spice", tmp_path)
+
+
+# calibrate deck timing: START crosses OVDD/2 at 520.5 ns, the 10 MHz clock at 50.5 ns + k 100 ns
+VDD = 1.8
+START_NS = 520.5
+FIRST_EDGE_NS = 550.5
+PERIOD_NS = 100.0
+
+# The logic's outputs, DONE among them, follow the clock's crossing by 1.05 ns to 1.55 ns. The
+# input bridge sees the crossing at the next time point, at most at the ramp's end 0.5 ns later,
+# and d_cosim adds its own 1 ns.
+LOGIC_LAG_NS = 1.3
+SUPPLY_REL = 5e-4
+
+# stand-in values, as stated in each case's first lines
+KNOWN_RUNS = {
+    "calibrate_known_alarm.spice": {
+        "in_range": False, "pull_up_ohm": 252.0, "pull_down_ohm": 230.4,
+        "always_a": VDD / 1.8e6, "before_a": 0.0, "after_a": VDD / 600e3,
+        "outputs_a": {"cmp_en": VDD * 0.5e-3, "sense_pu": VDD * 2e-3, "sense_pd": VDD * 1e-3},
+    },
+    "calibrate_known_full.spice": {
+        "in_range": True, "pull_up_ohm": 228.0, "pull_down_ohm": 249.6,
+        "always_a": VDD / 3.6e6, "before_a": VDD / 900e3, "after_a": 0.0,
+        "outputs_a": {"cmp_en": VDD * 0.25e-3, "sense_pu": VDD * 1.5e-3, "sense_pd": VDD * 3e-3},
+    },
+}
+
+
+def change_ns(count):
+    """Time at which the logic's outputs change on the count-th rising clock edge after START."""
+    return FIRST_EDGE_NS + (count - 1) * PERIOD_NS + LOGIC_LAG_NS
+
+
+def cycle_plan(in_range):
+    """Edges after START on which rtl/rawl_fsm.sv raises and lowers its outputs, and raises DONE."""
+    wake = 3                    # two synchroniser edges, then IDLE to WAKE raises cmp_en
+    pull_up = wake + 4          # four wake cycles
+    search = 2 * 7              # six bits and the final comparison, two cycles each
+    pull_up_end = pull_up + search
+    if not in_range:
+        return {"cmp_en": (wake, pull_up_end), "sense_pu": (pull_up, pull_up_end)}, pull_up_end + 1
+    pull_down = pull_up_end + 1  # one release cycle
+    pull_down_end = pull_down + search
+    plan = {"cmp_en": (wake, pull_down_end), "sense_pu": (pull_up, pull_up_end),
+            "sense_pd": (pull_down, pull_down_end)}
+    return plan, pull_down_end + 1
+
+
+def expected_supply(run):
+    """Average OVDD current from START to DONE (mA), after DONE (uA) and before START (uA)."""
+    plan, done = cycle_plan(run["in_range"])
+    window_ns = change_ns(done) - START_NS
+    # the stand-in's extra load changes on the first rise of cmp_en
+    charge = run["before_a"] * (change_ns(plan["cmp_en"][0]) - START_NS)
+    charge += run["after_a"] * (change_ns(done) - change_ns(plan["cmp_en"][0]))
+    for output, (rise, fall) in plan.items():
+        charge += run["outputs_a"][output] * (change_ns(fall) - change_ns(rise))
+    run_ma = 1e3 * (run["always_a"] + charge / window_ns)
+    idle_ua = 1e6 * (run["always_a"] + run["after_a"])
+    prestart_ua = 1e6 * (run["always_a"] + run["before_a"])
+    return run_ma, idle_ua, prestart_ua
+
+
+def final_levels(folder):
+    """Levels of the calibrate deck's digital waveforms at the end of the run."""
+    lines = (folder / "calibrate_digital.txt").read_text().split("\n")
+    rows = [line.split() for line in lines if line.strip()]
+    return {name.lower(): float(value) > VDD / 2 for name, value in zip(rows[0], rows[-1])}
+
+
+def final_code(levels, prefix):
+    return sum(levels[f"v({prefix}{bit})"] << bit for bit in range(6))
+
+
+def run_calibrate(case, tmp_path):
+    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
+        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
+    return run_deck("calibrate.sp", case, tmp_path, vdd=VDD)
+
+
+@pytest.mark.parametrize("case", sorted(KNOWN_RUNS))
+def test_calibrate_errors_known(tmp_path, case):
+    # the pull-up and the pull-down stand-ins differ in sign and size, in both orders
+    run = KNOWN_RUNS[case]
+    figures, _ = run_calibrate(case, tmp_path)
+    pull_up_pct = 100 * (run["pull_up_ohm"] - 240) / 240
+    pull_down_pct = 100 * (run["pull_down_ohm"] - 240) / 240
+    assert figures["pu_error_pct"] == pytest.approx(pull_up_pct, abs=0.01)
+    assert figures["pd_error_pct"] == pytest.approx(pull_down_pct, abs=0.01)
+
+
+@pytest.mark.parametrize("case", sorted(KNOWN_RUNS))
+def test_calibrate_supply_known(tmp_path, case):
+    run = KNOWN_RUNS[case]
+    figures, _ = run_calibrate(case, tmp_path)
+    _, done = cycle_plan(run["in_range"])
+    assert figures["t_done"] * 1e9 == pytest.approx(change_ns(done), abs=0.5)
+    levels = final_levels(tmp_path)
+    assert levels["v(done)"]
+    assert levels["v(alarm)"] != run["in_range"]
+    # both searches end at 31, and ALARM keeps the reset codes
+    codes = (31, 31) if run["in_range"] else (32, 32)
+    assert (final_code(levels, "code_pu"), final_code(levels, "code_pd")) == codes
+
+    run_ma, idle_ua, prestart_ua = expected_supply(run)
+    assert figures["idd_avg_ma"] == pytest.approx(run_ma, rel=SUPPLY_REL)
+    assert figures["idd_idle_ua"] == pytest.approx(idle_ua, rel=SUPPLY_REL)
+    assert figures["idd_prestart_ua"] == pytest.approx(prestart_ua, rel=SUPPLY_REL)
+
+
+@pytest.mark.parametrize("case, open_figure, other_figure, other_pct",
+                         [("calibrate_open_pullup.spice", "pu_error_pct", "pd_error_pct",
+                           100 * (230.4 - 240) / 240),
+                          ("calibrate_open_pulldown.spice", "pd_error_pct", "pu_error_pct",
+                           100 * (228 - 240) / 240)],
+                         ids=["pull-up open", "pull-down open"])
+def test_calibrate_open_driver_gives_no_error(tmp_path, case, open_figure, other_figure, other_pct):
+    figures, _ = run_calibrate(case, tmp_path)
+    assert open_figure not in figures
+    assert figures[other_figure] == pytest.approx(other_pct, abs=0.01)
+
+
+def test_calibrate_without_done_gives_no_supply_figures(tmp_path):
+    figures, output = run_calibrate("calibrate_no_clock.spice", tmp_path)
+    assert "t_done" not in figures
+    assert "idd_avg_ma" not in figures
+    assert "idd_idle_ua" not in figures
+    assert "idd_prestart_ua" not in figures
+    assert "no six clock phases between reset release and START" in output
+    # the driver units still hold the reset codes, which are no calibration's result
+    assert "pu_error_pct" not in figures
+    assert "pd_error_pct" not in figures
+    assert "DONE is low when the driver units are read" in output
