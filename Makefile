@@ -6,7 +6,7 @@ CONFIG := signoff/rawl.toml
 comma := ,
 CORNER ?= tt
 VVP := build/rtl/rawl_cosim.vvp
-DRAWN := rawl_comparator rawl_ladder
+DRAWN := rawl_comparator rawl_ladder rawl_sense
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise plots flow signoff test check clean
@@ -126,7 +126,7 @@ check: rtl layout
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	$(PYTHON) -m pytest -q tests || status=1; \
-	echo "== signoff/pending"; cat signoff/pending; \
+	echo "== signoff/pending"; cat signoff/pending; [ -s signoff/pending ] || echo "(no open rows)"; \
 	exit $$status
 
 clean:

@@ -310,6 +310,12 @@ def via_block(x1, y1, x2, y2):
     cuts("via1", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
 
 
+def pin(text, layer, x1, y1, x2, y2):
+    """a port's pin shape with its label at the centre"""
+    rect(layer + "_pin", x1, y1, x2, y2)
+    label(layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
+
+
 def save():
     """write the cell to build/gds/CELL.gds"""
     os.makedirs(OUTPUT, exist_ok=True)

@@ -1,4 +1,4 @@
-"""Known-answer runs of the replica, offset, ladder and calibrate decks on stand-in cells from tests/cases."""
+"""Known-answer runs of the replica, offset, ladder, calibrate and sense decks on stand-in cells from tests/cases."""
 import re
 import shutil
 import subprocess
@@ -262,3 +262,19 @@ def test_calibrate_without_done_gives_no_supply_figures(tmp_path):
     assert "pu_error_pct" not in figures
     assert "pd_error_pct" not in figures
     assert "DONE is low when the driver units are read" in output
+
+
+@pytest.mark.parametrize("case, r_zq, r_npd", [("sense_known.spice", 1000, 2000),
+                                               ("sense_reversed.spice", 2000, 1000)])
+def test_sense_known(tmp_path, case, r_zq, r_npd):
+    # the larger select gate is kept, whichever of the two it is
+    figures, _ = run_deck("sense.sp", case, tmp_path)
+    assert figures["r_zq_ohm"] == pytest.approx(r_zq, rel=1e-3)
+    assert figures["r_npd_ohm"] == pytest.approx(r_npd, rel=1e-3)
+    assert figures["r_sense_kohm"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["r_reference_kohm"] == pytest.approx(3.0, rel=1e-3)
+
+
+def test_sense_without_operating_point_fails(tmp_path):
+    with pytest.raises(AssertionError, match="DC solution failed"):
+        run_deck("sense.sp", "sense_shorted.spice", tmp_path)
