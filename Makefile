@@ -6,7 +6,7 @@ CONFIG := signoff/rawl.toml
 comma := ,
 CORNER ?= tt
 VVP := build/rtl/rawl_cosim.vvp
-DRAWN := rawl_comparator rawl_ladder rawl_sense
+DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise plots flow signoff test check clean
@@ -23,6 +23,9 @@ layout: $(GDS)
 
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(LAYOUT_PYTHON) $<
+
+# the nfet array is drawn by the pfet cell's array code
+build/gds/rawl_nreplica.gds: layout/rawl_preplica.py
 
 # the plot of the drawn core in doc/
 plot: layout

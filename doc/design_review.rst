@@ -206,7 +206,7 @@ Review of the layout, model, logic-bench and flow sections of the plan
      - The model fault is judged on a figure of the model: a main device of 24 fingers in
        rawl_preplica makes the model raise ALARM at 216 ohm at ss_cold.
      - model bench, project row model_range_216_264 at every corner, with the fault
-       ``tests/faults/preplica_main24.patch`` (24 of 29 fingers, since the main device is now 29)
+       ``tests/faults/preplica_main24.patch`` (24 of 28 fingers, since the main device is now 28)
        as a ``[[fault]]`` of ``signoff/rawl.toml``
    * - 12
      - serious
@@ -234,3 +234,92 @@ Review of the layout, model, logic-bench and flow sections of the plan
        enable held at 0 and static inputs (idle_current_ua, in the datasheet). The clock tree's
        ungated part is built of the smallest clock buffers with no latency balancing, because
        the stock tree's clkbuf_16 cells alone drew about 9 uA in idle.
+
+Review of the signed-off macro
+------------------------------
+
+The signed-off macro was reviewed from a clean-clone CI run, the run decks, the netlists, the
+layout plot and the calibrate waveforms at ff, 85 C and 1.98 V. Its five findings are numbered
+1 to 5. Findings 21 and 26 of the plan's review of the replica and sense-gate layout keep their
+numbers and are listed here with the layout that answers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - moderate
+     - At ff, 85 C and 1.98 V with a 264 ohm reference the pull-up search ends at code 0. The
+       final comparison at code 1 sees ZQ 1.5 mV above OVDD/2 and code 0 is 20.5 mV below, so
+       the driver is 267.7 ohm (+1.4%) and correct, but the range has no code left there and a
+       one-step tracking update could not follow further drift.
+     - The pull-up's main device is 28 fingers. At that crossing 264 ohm gives code 1 and
+       216 ohm code 8 (model), and code 63 stays 208.2 ohm at ss_cold. The model fault is now the
+       main device's four-finger part left out, 24 of 28 fingers.
+     - model bench, project row model_saturated_codes at every corner (``signoff/rawl.toml``) and
+       at ff_hot_1v98 (``signoff/crossing.toml``, with model_range_216_264);
+       ``tests/faults/preplica_main24.patch``
+   * - 2
+     - minor
+     - Three rows of ``signoff/pending`` recorded statements of the plan that the built design
+       contradicts: the res_high_po length that Magic extracts, the gates of the input pair's
+       end dummies, and the pull-up main device's finger count.
+     - The plan now states the marker's length, dummies with their gates on the tail and the
+       28-finger main device with its 24-finger fault. The three rows are removed.
+     - lvs and ladder_vref_error in ``signoff/core.toml``; replica_range_main in
+       ``signoff/crossing.toml``; the model fault
+   * - 3
+     - moderate
+     - pu_error_pct, pd_error_pct, idd_avg_ma and idd_idle_ua of the calibrate deck had no
+       stand-in test, so a factor of 2, a swapped sign or a current window in the wrong place
+       would pass. Writing the tests showed that the deck printed the driver errors of the
+       reset codes when DONE never rose.
+     - Known-answer tests on stand-in drivers of 252 and 230.4 ohm and of 228 and 249.6 ohm,
+       with a supply load known before START, during the run and after DONE. The driver figures
+       are printed only when DONE is high at the read.
+     - ``tests/test_decks.py``
+   * - 4
+     - minor
+     - The comparator's netlist called the input pair an abba row, while the drawn row is
+       A A B B B B A A.
+     - Comment corrected.
+     - lvs of ``layout/rawl_comparator.py``
+   * - 5
+     - minor
+     - ``layout/core.py`` held 896 lines for two cells with two sets of drawing functions
+       (centred strips and vias for the comparator, cut arrays, tap blocks and switch rows for
+       the ladder), a poor base for three more cells.
+     - One klayout.db script a cell and ``layout/primitives.py`` with one set of drawing
+       functions. The ladder's taps, resistor heads, switch rows and ports are drawn with the
+       comparator's functions. The comparator's GDS is XOR-identical to the one before the
+       split, and the ladder's passes DRC and LVS with its rows rerun.
+     - ``signoff/core.toml`` (drc, lvs, ladder_vref_error, ladder_vref_error_mismatch)
+   * - 21
+     - moderate
+     - Per-contact resistance (Magic's 585 ohm a p-diffusion contact) is not simulated and was
+       held to push code 63 past 216 ohm at ss_cold. The kit's model carries rdsw, fitted on
+       contacted devices, so adding Magic's figure counts the contacts twice, but the model
+       holds only if every finger is contacted as it was fitted.
+     - Every replica strip carries licons at full density, 0.04 um from its ends (two on a
+       0.6 um pfet finger, one on a 0.5 um nfet finger). The shared straps are met3 and met4
+       bands joined by via3 over their whole area, 0.35 to 0.38 ohm from the farthest strip to
+       the pin, computed from the drawn geometry because the extraction holds no resistance.
+     - replica rows on each extracted cell in ``signoff/core.toml``; strap figures in the
+       datasheet
+   * - 26
+     - minor
+     - The model fault's patch removed two parts of a 29-finger main device; replica end dummies
+       must end on a source strip; alternate slots do not fold into rows of 94 fingers; the
+       sense cell's dummy adds junction to vrefs.
+     - Model fault of 24 of 28 fingers, patched in the netlist and the layout alike. Three rows
+       of one finger width, every leg above 2 placed in groups of four symmetric about the
+       array's centre in rows and columns, leg 2 and the half pair in the centre row, every row
+       starting and ending on a source strip with a shorted dummy. The vrefs excess is stated
+       in the datasheet.
+     - ``[[fault]]`` entries of ``signoff/rawl.toml``; lvs in ``signoff/core.toml``
+

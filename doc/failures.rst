@@ -40,6 +40,13 @@ Gate drivers leaked at fast, hot and high supply
    codes and errors unchanged. C's main gate now reaches 99% of OVDD 6.6 ns after its input at
    ss_cold, against 150 ns before its strobe.
 
+No step left at fast, hot and high supply
+   With 29 main fingers a 264 ohm reference ended the pull-up search at code 0 at ff, 85 C and
+   1.98 V, so the range had no code of headroom there and a one-step tracking update could not
+   follow any further drift. The main device is now 28 fingers. The model bench at that crossing
+   gives code 1 at 264 ohm and code 8 at 216 ohm, and code 63 is 208.2 ohm at ss_cold (replica
+   and model benches, schematic replicas, ``signoff sim`` of 29a68e6).
+
 Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
    deck keeps its results in the constants plot and copies them to variables before printing.
@@ -151,6 +158,25 @@ Gate contact too close to the pfet
    The gate-bar poly contacts of the switches were 0.23 um from the diffusion, against 0.235 um
    in Magic's rules. The contact stack was moved 0.05 um further out.
 
+Switch rows redrawn on the shared primitives
+   When the ladder's switches moved to the comparator's finger rows, the gate strap's poly
+   contacts sat at the strap's default height and the one-finger inverters' strip li reached
+   within 0.16 um of them (li.3), and the strap had no poly pad under a contact at a gate's end
+   (licon.8 in Magic). The strap is now placed 0.45 um above the diffusion, and every strap
+   contact gets a 0.27 um poly pad.
+
+Sense layout
+------------
+
+Ntap at the nwell's end
+   The sense cell's ntap rail first ran to the end of the nwell, and Magic asks for 0.18 um of
+   nwell round an ntap. The rail now stops 0.18 um inside each end.
+
+npd beside vsen
+   The npd track first ran beside the vsen track and coupled 3.6 fF into vsen. npd now takes the
+   lowest channel track, so that only zq runs beside vsen and only vref beside vrefs (3.2 fF
+   left, mostly between strips inside the npd gate).
+
 State machine
 -------------
 
@@ -184,6 +210,11 @@ Waveform file written to the file-system root
    ``SIGNOFF_DIR`` is set for the post script but not inside ngspice, so the deck's first
    ``wrdata $SIGNOFF_DIR/...`` wrote to ``/``. The deck writes to its working folder, which is
    the run folder, and the post script reads it from there.
+
+Driver figures printed without a calibration
+   The deck read the driver units at a fixed 5.8 us whether or not DONE had risen, so a run in
+   which reset was never released printed the reset code's errors as if calibrated. The driver
+   figures are now printed only when DONE is high at the read (``tests/test_decks.py``).
 
 Model
 -----

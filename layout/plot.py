@@ -1,4 +1,4 @@
-# generates doc/core.png, a plot of the drawn core cells, from build/gds
+# generates doc/core.png, a plot of the drawn cells, from build/gds
 import os
 import sys
 
@@ -8,14 +8,14 @@ import klayout.lay as lay
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 GDS = os.path.join(ROOT, "build", "gds")
 LAYER_PROPERTIES = os.path.join(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "klayout", "tech", "sky130A.lyp")
-CELLS = ["rawl_comparator", "rawl_ladder"]
+CELLS = ["rawl_comparator", "rawl_ladder", "rawl_sense", "rawl_preplica", "rawl_nreplica"]
 
 # drawn layers worth seeing at this scale; markers and implants would hide the devices
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 
 def main(target=os.path.join(ROOT, "doc", "core.png"), width=900):
-    # both cells side by side in one layout
+    # the cells side by side in one layout
     combined = db.Layout()
     combined.dbu = 0.001
     top = combined.create_cell("core")

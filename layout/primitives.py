@@ -82,14 +82,17 @@ def label(layer, text, x, y):
 # contacts and vias
 
 def spread(start, stop, size, pitch):
+    """centres of as many cuts as fit, on the 5 nm grid"""
     count = max(1, int((stop - start - size) / pitch + 1e-6) + 1)
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [round(first + index * pitch, 3) for index in range(count)]
+    # the first centre is rounded once and the rest stepped from it, so that every gap is exactly the pitch
+    first = round(((start + stop) / 2 - (count - 1) * pitch / 2) * 200)
+    step = round(pitch * 200)
+    return [(first + index * step) / 200 for index in range(count)]
 
 
-def diff_contacts(x, y1, y2):
-    """licons and li along a source or drain strip"""
-    centres = spread(y1 + 0.06, y2 - 0.06, 0.17, 0.34)
+def diff_contacts(x, y1, y2, margin=0.06):
+    """licons and li along a source or drain strip, margin in from its ends"""
+    centres = spread(y1 + margin, y2 - margin, 0.17, 0.34)
     for y in centres:
         centred("licon", x, y, 0.17, 0.17)
     low, high = centres[0] - 0.165, centres[-1] + 0.165
@@ -161,7 +164,7 @@ class Row:
     pass
 
 
-def mos_row(kind, x, y, width, length, gates, strip=STRIP, lvt=False):
+def mos_row(kind, x, y, width, length, gates, strip=STRIP, lvt=False, margin=0.06):
     """one diffusion with a finger for each gate; x is the centre of the first strip, y the bottom edge"""
     row = Row()
     pitch = strip + length
@@ -177,7 +180,7 @@ def mos_row(kind, x, y, width, length, gates, strip=STRIP, lvt=False):
         rect("lvtn", left - 0.18, y - 0.18, right + 0.18, y + width + 0.18)
     for gate in row.gates:
         rect("poly", gate - length / 2, y - 0.13, gate + length / 2, y + width + 0.13)
-    row.li = [diff_contacts(s, y, y + width) for s in row.strips]
+    row.li = [diff_contacts(s, y, y + width, margin) for s in row.strips]
     return row
 
 
@@ -230,8 +233,8 @@ def strip_li(row, index, reach):
     rect("li", x - 0.085, min(low, reach), x + 0.085, max(high, reach))
 
 
-def tap(kind, x1, y1, x2, y2):
-    """ptap (vss) or ntap (ovdd) with li and met1 along its length"""
+def tap(kind, x1, y1, x2, y2, metal=True):
+    """ptap (vss) or ntap (ovdd) with li, and met1 along its length where metal is set"""
     rect("tap", x1, y1, x2, y2)
     rect("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
     rect("li", x1, y1, x2, y2)
@@ -239,9 +242,10 @@ def tap(kind, x1, y1, x2, y2):
         y = (y1 + y2) / 2
         for x in spread(x1 + 0.12, x2 - 0.12, 0.17, 0.34):
             centred("licon", x, y, 0.17, 0.17)
-        for x in spread(x1 + 0.06, x2 - 0.06, 0.17, 0.36):
-            centred("mcon", x, y, 0.17, 0.17)
-        rect("met1", x1, y - 0.165, x2, y + 0.165)
+        if metal:
+            for x in spread(x1 + 0.06, x2 - 0.06, 0.17, 0.36):
+                centred("mcon", x, y, 0.17, 0.17)
+            rect("met1", x1, y - 0.165, x2, y + 0.165)
     else:
         # a column starts on a rail, so its contacts keep clear of the rail's
         x = (x1 + x2) / 2
@@ -304,10 +308,16 @@ def cuts(layer, x1, y1, x2, y2, size, space):
             top.shapes(layout.layer(*LAYERS[layer])).insert(db.Box(x, y, x + nm(size), y + nm(size)))
 
 
-def via_block(x1, y1, x2, y2):
-    rect("met1", x1, y1, x2, y2)
-    rect("met2", x1, y1, x2, y2)
-    cuts("via1", x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085, 0.15, 0.17)
+# cut, metals below and above, cut size, spacing and the metals' enclosure
+VIAS = {1: ("via1", "met1", "met2", 0.15, 0.17, 0.085), 3: ("via3", "met3", "met4", 0.2, 0.2, 0.1)}
+
+
+def via_block(x1, y1, x2, y2, level=1):
+    """two metals over one box, joined by as many vias as it holds"""
+    cut, lower, upper, size, space, inset = VIAS[level]
+    rect(lower, x1, y1, x2, y2)
+    rect(upper, x1, y1, x2, y2)
+    cuts(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
 
 
 def pin(text, layer, x1, y1, x2, y2):

@@ -16,20 +16,18 @@ xs ovdd vss zq npd sense_pu sense_pd vsen vref vrefs rawl_sense
 xl ovdd vss cmp_en vref rawl_ladder
 xk ovdd vss vsen vrefs clk cmp_en cmp rawl_comparator
 
-* estimated wiring: replica outputs to their sense points
+* estimated wiring: replica output pins to their sense points, routes between the cells
 * the sense gates tap the pad and the middle of npd, so these drops stay in the measured error
 rza zqa zq sky130_fd_pr__res_generic_m4 w=6 l=30 $ 30 um of 6 um metal4 to the pad, 0.23 ohm
 rnb npdb npd sky130_fd_pr__res_generic_m4 w=6 l=15 $ half the span between b and c, 0.12 ohm
 rnc npd npdc sky130_fd_pr__res_generic_m4 w=6 l=15 $ as above
 
 * estimated wire capacitance of the routes between the blocks
-* The drawn comparator and ladder carry their own extracted wiring up to their pins, so none of
-* these is counted twice. Each stays because its route lies outside the drawn cells.
+* Every cell is drawn and carries its own extracted wiring up to its pins, the replicas' output
+* straps among it, so none of these is counted twice. Each stays because its route lies between
+* the cells, which no top cell draws yet.
 cwzq zq vss 60f $ about 300 um of route at 0.2 fF/um, pad to replica and sense gate
-cwzqa zqa vss 40f $ replica a output bus
 cwnpd npd vss 40f $ npd route to the sense gate
-cwnpdb npdb vss 20f $ replica b output bus
-cwnpdc npdc vss 20f $ replica c output bus
 cwsen vsen vss 15f $ sense gates to the comparator's inp pin
 cwrefs vrefs vss 15f $ reference gate to the comparator's inn pin, matches vsen
 cwref vref vss 20f $ ladder's vref pin to the reference gate
