@@ -14,7 +14,7 @@ CELLS = ["rawl_comparator", "rawl_ladder", "rawl_sense", "rawl_preplica", "rawl_
 SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 
-def main(target=os.path.join(ROOT, "doc", "core.png"), width=900):
+def main(target=os.path.join(ROOT, "doc", "core.png"), width=1200):
     # the cells side by side in one layout
     combined = db.Layout()
     combined.dbu = 0.001
