@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise plots flow signoff test check clean
+.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load plots flow signoff test check clean
 
 all: rtl
 
@@ -98,6 +98,16 @@ noise: rtl layout
 	{ echo "# written by make noise from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout signoff || echo ' with uncommitted changes'): noise bench at tt, preamplifier output noise from 1 kHz to 10 GHz referred to its input, signoff sim exit status $$status"; \
 	  cat build/noise.log; } > doc/runs/noise.txt; \
 	cat doc/runs/noise.txt; \
+	exit $$status
+
+# load capacitance of vsen and vrefs behind the sense row's limit, recorded in doc/runs (not run in CI)
+sense-load: rtl layout
+	@mkdir -p build doc/runs
+	$(SIGNOFF) sim signoff/core.toml sense_load --corner tt,ss_cold,ff_cold --samples 0 -j 3 --out build/sense_load > build/sense_load.log 2>&1; \
+	status=$$?; \
+	{ echo "# written by make sense-load from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout signoff || echo ' with uncommitted changes'): sense_load bench on the extracted sense cell and comparator, small-signal capacitance at 1 MHz, signoff sim exit status $$status"; \
+	  cat build/sense_load.log; } > doc/runs/sense_load.txt; \
+	cat doc/runs/sense_load.txt; \
 	exit $$status
 
 # datasheet plots in doc/, from the replica and offset benches and the model's sweep

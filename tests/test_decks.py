@@ -278,3 +278,17 @@ def test_sense_known(tmp_path, case, r_zq, r_npd):
 def test_sense_without_operating_point_fails(tmp_path):
     with pytest.raises(AssertionError, match="DC solution failed"):
         run_deck("sense.sp", "sense_shorted.spice", tmp_path)
+
+
+def test_sense_load_known(tmp_path):
+    figures, _ = run_deck("sense_load.sp", "sense_load_known.spice", tmp_path)
+    assert figures["c_sense_selected_ff"] == pytest.approx(90, rel=1e-3)
+    assert figures["c_sense_deselected_ff"] == pytest.approx(40, rel=1e-3)
+    assert figures["c_sense_vrefs_ff"] == pytest.approx(120, rel=1e-3)
+    assert figures["c_comparator_clk_high_ff"] == pytest.approx(175, rel=1e-3)
+    assert figures["c_comparator_clk_low_ff"] == pytest.approx(150, rel=1e-3)
+
+
+def test_sense_load_without_comparator_fails(tmp_path):
+    with pytest.raises(AssertionError):
+        run_deck("sense_load.sp", "sense_known.spice", tmp_path)
