@@ -1,12 +1,13 @@
 rawl_sense on-resistance of the selected and the reference gates at OVDD/2
 
 * Settling budget for r_sense_kohm. vsen must come within 0.1 mV in the 150 ns from the edge that
-* sets a trial to the deciding strobe, after a step of the full supply (1.62 V at ss_cold), so
-*   R <= 150 ns / (C_vsen ln(1.62 V / 0.1 mV)) = 150 ns / (9.69 C_vsen)
-* C_vsen is the small-signal capacitance at 1 MHz (bench/sense_load.sp) on the extracted cells at tt:
-* the sense cell with the zq gate selected 90.5 fF, the comparator's inp with the preamplifier
-* enabled 175.3 fF (the same with clk high or low), and the 15 fF route estimate of rawl_analog,
-* 281 fF in all. That gives R <= 55 kohm.
+* sets a trial to the deciding strobe, after a step of the full supply, so
+*   R <= 150 ns / (C_vsen ln(OVDD / 0.1 mV))
+* C_vsen is the small-signal capacitance at 1 MHz (bench/sense_load.sp, make sense-load) on the
+* extracted cells: the sense cell with the zq gate selected, the comparator's inp with the
+* preamplifier enabled, and the 15 fF route estimate of rawl_analog. It is largest at ff_cold,
+* 93.1 + 192.5 + 15 = 300.6 fF, where ln(1.98 V / 0.1 mV) = 9.89 gives R <= 50 kohm
+* (55 kohm at tt with 281 fF, 66 kohm at ss_cold with 234 fF).
 
 vovdd ovdd 0 {vdd}
 
