@@ -143,16 +143,16 @@ margin at that corner for this reason. The transistor benches run at 1.98 V on t
 Characteristics
 ---------------
 
-Unless a row names another source, the figures come from the CI run of commit 0ed436e
-(``.ci/run`` on a clean clone, ``signoff run`` of ``signoff/rawl.toml``, ``signoff/core.toml``
-and ``signoff/crossing.toml``). The corners are tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, resistors
-and capacitors high), ff_cold (1.98 V, -20 C, low) and ss_cold (1.62 V, -20 C, high), with
-fixed-seed mismatch samples at tt. The comparator and the ladder are drawn and simulated
-extracted (capacitance only). The replicas and sense gates are schematic, with estimated wire
-loads between the blocks, and the calibrate bench co-simulates the state machine in Icarus through
-d_cosim. Source names the netlist: T for transistors (extracted core, schematic replicas), X for
-the extracted comparator or ladder alone, M for the real-number model, L for the state machine in
-Icarus and F for the routed standard-cell block.
+Unless a row names another source, the figures come from ``signoff run signoff/rawl.toml --only
+spec`` at commit 8654813, ``signoff run signoff/core.toml`` at commit d5d0df1 and ``signoff run
+signoff/crossing.toml`` at commit d5d0df1, whose circuits are those of the release. The corners are
+tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C, resistors and capacitors high), ff_cold (1.98 V, -20 C,
+low) and ss_cold (1.62 V, -20 C, high), with fixed-seed mismatch samples at tt. All five analog
+cells are drawn and simulated extracted (capacitance only), with estimated wire loads on the
+routes between them, and the calibrate bench co-simulates the state machine in Icarus through
+d_cosim. Source names the netlist: T for transistors (the five extracted cells), X for one
+extracted cell alone, M for the real-number model, L for the state machine in Icarus and F for the
+routed standard-cell block.
 
 .. list-table:: Binding rows of the specification
    :header-rows: 1
@@ -175,12 +175,12 @@ Icarus and F for the routed standard-cell block.
      - ff_cold
    * - Pull-up error, 10 mismatch samples
      - within 7%
-     - -0.93% to +0.67%
+     - -0.83% to +0.21%
      - T
      - tt
    * - Pull-down error, 10 mismatch samples
      - within 14%
-     - -0.73% to +0.08%
+     - -2.45% to -0.01%
      - T
      - tt
    * - Replica steps that do not fall, 64 codes of both cells
@@ -205,7 +205,7 @@ Icarus and F for the routed standard-cell block.
      - every corner
    * - Average OVDD current during calibration
      - at most 8 mA at tt
-     - 3.08 mA
+     - 3.07 mA
      - T
      - tt
    * - Model codes against transistor codes
@@ -283,10 +283,30 @@ Icarus and F for the routed standard-cell block.
      - 282.2 ohm
      - T
      - ff_cold
+   * - Same, at ff, 85 C, 1.98 V (``signoff/crossing.toml``)
+     - at least 264 ohm
+     - 282.1 ohm
+     - T
+     - that crossing
    * - Code 63, half finger off, weaker cell
      - at most 216 ohm
-     - 206.0 ohm
+     - 208.2 ohm
      - T
+     - ss_cold
+   * - rawl_preplica alone: steps that do not fall, main device, code 63
+     - 0, at least 264 ohm, at most 216 ohm
+     - 0, 300.8 ohm, 208.2 ohm
+     - X
+     - ff_cold, ss_cold
+   * - rawl_nreplica alone: steps that do not fall, main device, code 63
+     - 0, at least 264 ohm, at most 216 ohm
+     - 0, 282.2 ohm, 202.1 ohm
+     - X
+     - ff_cold, ss_hot
+   * - Sense gate on-resistance at OVDD/2, the larger select gate
+     - at most 50 kohm
+     - 0.28 kohm to 2.93 kohm
+     - X
      - ss_cold
    * - Comparator delay at 1 mV overdrive, slower direction
      - at most 10 ns
@@ -300,12 +320,12 @@ Icarus and F for the routed standard-cell block.
      - ss_hot
    * - Sense residue at a deciding strobe, pull-down
      - at most 0.1 mV
-     - 0.0004 mV
+     - 0.0003 mV
      - T
      - ss_cold
    * - OVDD current before START, CLK running
      - at most 1 uA
-     - 0.0005 uA to 0.025 uA
+     - 0.0005 uA to 0.024 uA
      - T
      - ss_hot
    * - Same, at ff, 85 C, 1.98 V (``signoff/crossing.toml``)
@@ -323,24 +343,29 @@ Icarus and F for the routed standard-cell block.
      - 2
      - M
      - every corner
+   * - Model calibrations ending at code 0 or 63 from 216 to 264 ohm
+     - 0
+     - 0
+     - M
+     - every corner and ff, 85 C, 1.98 V
    * - Ladder vref against OVDD/2
      - within 0.2%
-     - -0.017% to +0.009%
+     - -0.018% to +0.008%
      - X
      - ss_cold
    * - Ladder vref, 3 sigma about the mean, 30 samples
      - within 0.2%
-     - -0.130% to +0.149%
+     - -0.131% to +0.148%
      - X
      - tt
 
-The comparator and the ladder are clean in KLayout's and Magic's DRC and match their schematics in
-LVS (``signoff/core.toml``).
+All five cells are clean in KLayout's and Magic's DRC and match their schematics in LVS
+(``signoff/core.toml``).
 
 Codes and driver resistance
 ---------------------------
 
-.. list-table:: Calibration at 240 ohm (T, CI run of 0ed436e)
+.. list-table:: Calibration at 240 ohm (T, ``signoff run signoff/rawl.toml --only spec`` at 8654813)
    :header-rows: 1
    :widths: 16 14 14 14 14 14 14
 
@@ -352,42 +377,50 @@ Codes and driver resistance
      - Average current
      - Current after DONE
    * - tt
-     - 17
+     - 18
      - 20
      - 239.2 ohm
      - 239.5 ohm
-     - 3.08 mA
+     - 3.07 mA
      - 0.012 uA
    * - ss_hot
-     - 33
+     - 34
      - 49
      - 238.4 ohm
      - 237.2 ohm
-     - 2.72 mA
-     - 0.035 uA
+     - 2.71 mA
+     - 0.034 uA
    * - ff_cold
-     - 6
+     - 7
      - 5
      - 237.3 ohm
      - 235.5 ohm
-     - 3.54 mA
-     - 0.009 uA
+     - 3.51 mA
+     - 0.008 uA
    * - ss_cold
-     - 49
+     - 50
      - 27
      - 241.5 ohm
      - 240.5 ohm
-     - 2.61 mA
-     - 0.006 uA
+     - 2.60 mA
+     - 0.005 uA
 
 The driver resistance is read from one pull-up and one pull-down unit, built as the replica cells
 with the half finger on, fed from their own supply and held at OVDD/2 after DONE. The current
 after DONE is the macro's with CLK running, analog part only.
 
+The codes and resistances equal, at every corner, those of the same bench with the replicas and
+sense gates still schematic (``signoff sim signoff/rawl.toml calibrate`` at 29a68e6, where only
+the comparator and ladder were drawn), because the extraction adds capacitance only and every
+decision settles long before its strobe. At ff, 85 C and 1.98 V the codes are 4 and 16 and the
+errors +1.25% and +1.53% (``signoff run signoff/crossing.toml`` at d5d0df1). Over 10 mismatch samples at ff_cold, the corner with the largest step, the
+pull-up error is -1.58% to +1.78% and the pull-down error -2.19% to +0.88%, every sample
+calibrated (``make mismatch-ff-cold`` at 6246b9e, ``doc/runs/mismatch_ff_cold.txt``).
+
 .. figure:: replica_resistance.png
 
    Replica resistance at OVDD/2 against code at the four corners, half finger on (replica bench,
-   schematic, ``make plots`` at commit 7a2d213).
+   extracted cells, ``make plots`` at commit COMMIT_PLOTS).
 
 Model
 -----
@@ -400,7 +433,7 @@ decides at the falling clock edge with the offset Vos and answers td later. The 
 ``bench/wiring.sp``, Vos and td with the offset deck, runs the calibrate deck for the transistor
 codes, and then runs the model at 240 ohm and over 216 to 264 ohm in 1% steps, open and shorted.
 
-.. list-table:: Model bench (M, T; CI run of 0ed436e)
+.. list-table:: Model bench (M, T; ``make model-parameters`` at 38ba6a1)
    :header-rows: 1
    :widths: 16 18 18 16 16 16
 
@@ -411,39 +444,45 @@ codes, and then runs the model at 240 ohm and over 216 to 264 ohm in 1% steps, o
      - Codes at 264 ohm
      - Saturated runs
    * - tt
-     - 17, 20
-     - 17, 20
-     - 22, 25
-     - 13, 16
+     - 18, 20
+     - 18, 20
+     - 23, 25
+     - 14, 16
      - 0
    * - ss_hot
-     - 33, 49
-     - 33, 49
-     - 39, 56
-     - 27, 41
+     - 34, 49
+     - 34, 49
+     - 40, 56
+     - 28, 41
      - 0
    * - ff_cold
-     - 6, 5
-     - 6, 5
-     - 10, 9
-     - 2, 1
+     - 7, 5
+     - 7, 5
+     - 11, 9
+     - 3, 1
      - 0
    * - ss_cold
-     - 49, 27
-     - 49, 27
-     - 58, 33
-     - 42, 22
+     - 50, 27
+     - 50, 27
+     - 59, 33
+     - 43, 22
+     - 0
+   * - ff, 85 C, 1.98 V
+     - 4, 16
+     - 4, 16
+     - 8, 22
+     - 1, 12
      - 0
 
-No sweep run ended at code 0 or 63 or raised ALARM. The narrowest margin is at ff_cold, where a
-264 ohm reference gives codes 2 and 1. In the CI run the model bench took 75 s to 83 s of CPU a
-corner, of which the calibrate deck took 64 s to 71 s and the model's 25 calibrations in Icarus
-less than 0.1 s.
+No sweep run ended at code 0 or 63 or raised ALARM, so a one-step update has a step left in
+either direction over the whole reference range. The narrowest margins are the pull-up at ff, 85 C
+and 1.98 V and the pull-down at ff_cold, where a 264 ohm reference gives code 1. The last row comes
+from ``signoff run signoff/crossing.toml`` at d5d0df1.
 
 .. figure:: model_error.png
 
    Calibrated driver error against the reference from 216 to 264 ohm at the four corners
-   (model, ``make plots`` at commit 7a2d213).
+   (model, ``make plots`` at commit COMMIT_PLOTS).
 
 Comparator
 ----------
@@ -482,26 +521,103 @@ flow's default activity.
 
    The routed state machine, metal layers only (``make flow``).
 
-Drawn core
-----------
+Drawn cells
+-----------
 
-.. list-table:: Drawn cells (extracted, ``signoff/core.toml`` in the CI run of 0ed436e)
+Every analog cell is drawn by its own klayout.db script in ``layout/`` and signed off in
+``signoff/core.toml``: zero errors in KLayout's and Magic's DRC, an LVS match, and its rows on the
+extracted netlist (capacitance only). The figures below come from ``signoff run signoff/core.toml``
+at commit d5d0df1.
+
+.. list-table:: Drawn cells
    :header-rows: 1
-   :widths: 30 25 20 25
+   :widths: 22 24 14 20 20
 
    * - Cell
      - Size
      - Area
+     - Devices (schematic)
      - Extracted wiring
    * - rawl_comparator
      - 20.29 um x 54.92 um
      - 1114 um^2
+     - 57
      - 131 fF
    * - rawl_ladder
      - 68.95 um x 77.92 um
      - 5373 um^2
-     - 131 fF
+     - 14
+     - 130 fF
+   * - rawl_sense
+     - 28.09 um x 19.44 um
+     - 546 um^2
+     - 12
+     - 93 fF
+   * - rawl_preplica
+     - 37.46 um x 27.34 um
+     - 1024 um^2
+     - 109
+     - 265 fF
+   * - rawl_nreplica
+     - 55.82 um x 33.74 um
+     - 1883 um^2
+     - 125
+     - 287 fF
+
+The five cells total 9940 um^2. The routes between them are still estimates in
+``spice/rawl_analog.spice`` (metal4 from replica A to the pad and between B and C, and the wire
+capacitance of every route between cells), because no top cell is drawn yet.
+
+Each replica is three rows of unit fingers, every finger its own gate. Legs 32 to 4 are placed
+in groups of four symmetric about the array's centre in rows and columns, leg 2 and the half
+finger's series pair sit in the centre row, and the main device takes the outermost columns and
+the rest of the centre row, so a linear gradient in either direction moves every leg by the same
+fraction. Every row starts and ends on a source strip with a shorted dummy. Each strip carries
+licons at full density (two on a 0.6 um pfet finger, one on a 0.5 um nfet finger), as the
+kit's model was fitted. The eight gate drivers sit in their own row under the array.
+
+The extraction holds no resistance, so the shared straps were computed by hand from the drawn
+geometry, with Magic's typical sheet resistance of 47 mohm/sq for metal3 and metal4 (in parallel
+over each band, joined by via3 over its whole area) and 3.41 ohm a via3. The figure is the
+resistance from the farthest strip's via stack to the pin.
+
+.. list-table:: Replica straps
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Strap
+     - Typical sheet
+     - Highest sheet in Magic's tech file
+   * - rawl_preplica, out
+     - 0.35 ohm
+     - 0.44 ohm
+   * - rawl_preplica, ovdd
+     - 0.36 ohm
+     - 0.44 ohm
+   * - rawl_nreplica, out
+     - 0.37 ohm
+     - 0.46 ohm
+   * - rawl_nreplica, vss
+     - 0.38 ohm
+     - 0.47 ohm
+
+Each strip's own via stack from li to the band (about 9 ohm on the pfet and 14 ohm on the nfet,
+mostly its mcons) is in series with one or two fingers of about 8 kohm. That adds about 0.5%
+(pfet) and 0.7% (nfet) to every finger alike, which the extraction does not see. The search
+replicas and the drivers are the same cell, so the calibrated driver is not moved by it, and
+the range figures move by that fraction.
+
+The sense cell draws its two selected gates, the always-on reference gate and its dummy side by
+side in one orientation, each an nfet_01v8_lvt 4/0.15 finger under three pfet_01v8_lvt 8/0.75
+fingers whose strips read in, out, in, out. From the cell alone vsen carries 90.5 fF with the
+ZQ gate selected and vrefs 121.6 fF (ac runs at 1 MHz on the extracted cell at tt). Against the
+schematic's 12.5 fF the extra 31 fF on vrefs is mostly Magic's: where the dummy's source and drain
+are one net, the extracted netlist gives that source the whole net's diffusion area while the
+other devices keep their own, 52.8 um^2 of p-diffusion where 31.7 um^2 are drawn. With the area
+counted once the excess is 8.6 fF. vrefs sits at vref for the whole search, so its load sets no
+settling.
 
 .. figure:: core.png
 
-   The drawn comparator (left) and ladder (right) (``make plot``, layout of 88089c6).
+   The drawn comparator, ladder, sense gates, pull-up replica and pull-down replica, left to
+   right (``make plot`` at commit d5d0df1).

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Written by ``make crossings`` on 2026-12-23 from commit 0ed436e: ``signoff sim bench/crossings.toml BENCH --corner CORNERS --samples 0`` for the replica, offset and calibrate benches at the corners of ``bench/crossings.toml``, with the drawn cells extracted where ``signoff/rawl.toml`` gives them a layout. Each block below is the command's whole output and its exit status.
+Written by ``make crossings`` on 2026-12-23 from commit 8654813: ``signoff sim bench/crossings.toml BENCH --corner CORNERS --samples 0`` for the replica, offset and calibrate benches at the corners of ``bench/crossings.toml``, with the drawn cells extracted where ``signoff/rawl.toml`` gives them a layout. Each block below is the command's whole output and its exit status.
 
 replica
 -------
@@ -10,19 +10,19 @@ Exit status 0.
 
 ::
 
-   replica ss_cold_1v98: nonmonotonic_steps=0, step_p_pct=1.8935, bracket_p_code=23, step_n_pct=2.4404, bracket_n_code=12, step_max_pct=2.4404, r_main_ohm=352.18, r_full_ohm=138.71, r_main_p_ohm=440.04, r_main_n_ohm=352.18, r_full_p_ohm=138.71, r_full_n_ohm=108.36, half_unit_p_ratio=0.49479, half_unit_n_ratio=0.53574
-   replica ff_hot_1v62: nonmonotonic_steps=0, step_p_pct=2.3653, bracket_p_code=12, step_n_pct=1.7274, bracket_n_code=29, step_max_pct=2.3653, r_main_ohm=345.07, r_full_ohm=153.34, r_main_p_ohm=345.07, r_main_n_ohm=498.35, r_full_p_ohm=108.78, r_full_n_ohm=153.34, half_unit_p_ratio=0.48845, half_unit_n_ratio=0.51817
-   replica ff_hot_1v98: nonmonotonic_steps=0, step_p_pct=3.0219, bracket_p_code=3, step_n_pct=2.2301, bracket_n_code=16, step_max_pct=3.0219, r_main_ohm=272.36, r_full_ohm=119.23, r_main_p_ohm=272.36, r_main_n_ohm=387.51, r_full_p_ohm=85.855, r_full_n_ohm=119.23, half_unit_p_ratio=0.50434, half_unit_n_ratio=0.52771
-   replica ss_hot_rc_low: nonmonotonic_steps=0, step_p_pct=1.6159, bracket_p_code=32, step_n_pct=1.2919, bracket_n_code=48, step_max_pct=1.6159, r_main_ohm=513.73, r_full_ohm=202.06, r_main_p_ohm=513.73, r_main_n_ohm=656.71, r_full_p_ohm=161.94, r_full_n_ohm=202.06, half_unit_p_ratio=0.48253, half_unit_n_ratio=0.5115
-   replica ss_cold_rc_low: nonmonotonic_steps=0, step_p_pct=1.2661, bracket_p_code=49, step_n_pct=1.773, bracket_n_code=27, step_max_pct=1.773, r_main_ohm=476.86, r_full_ohm=205.96, r_main_p_ohm=653.38, r_main_n_ohm=476.86, r_full_p_ohm=205.96, r_full_n_ohm=146.73, half_unit_p_ratio=0.46901, half_unit_n_ratio=0.51926
-   replica ff_cold_rc_high: nonmonotonic_steps=0, step_p_pct=2.8657, bracket_p_code=5, step_n_pct=3.0146, bracket_n_code=4, step_max_pct=3.0146, r_main_ohm=282.22, r_full_ohm=91.558, r_main_p_ohm=290.46, r_main_n_ohm=282.22, r_full_p_ohm=91.558, r_full_n_ohm=86.838, half_unit_p_ratio=0.49954, half_unit_n_ratio=0.55258
-   replica sf: nonmonotonic_steps=0, step_p_pct=1.755, bracket_p_code=27, step_n_pct=2.2162, bracket_n_code=16, step_max_pct=2.2162, r_main_ohm=385.1, r_full_ohm=148.65, r_main_p_ohm=471.57, r_main_n_ohm=385.1, r_full_p_ohm=148.65, r_full_n_ohm=118.49, half_unit_p_ratio=0.48285, half_unit_n_ratio=0.52802
-   replica fs: nonmonotonic_steps=0, step_p_pct=2.5845, bracket_p_code=9, step_n_pct=1.9365, bracket_n_code=23, step_max_pct=2.5845, r_main_ohm=325.17, r_full_ohm=138.22, r_main_p_ohm=325.17, r_main_n_ohm=449.23, r_full_p_ohm=102.5, r_full_n_ohm=138.22, half_unit_p_ratio=0.49403, half_unit_n_ratio=0.52571
-   row replica_monotonic, met on the schematic: 0 steps (at most 0) at ss_cold_1v98; 8 values from 0 to 0
-   row replica_step, met on the schematic: 3.02187 % (at most 5) at ff_hot_1v98; 8 values from 1.6159 to 3.0219
-   row replica_range_main, met on the schematic: 272.36 ohm (at least 264) at ff_hot_1v98; 8 values from 272.36 to 513.73
-   row replica_range_full, met on the schematic: 205.956 ohm (at most 216) at ss_cold_rc_low; 8 values from 91.558 to 205.96
-   Not a sign-off. Schematic of rawl_preplica, rawl_nreplica; runs in build/crossings/replica/spec
+   replica ss_cold_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.8935, bracket_p_code=24, step_n_pct=2.4404, bracket_n_code=12, step_max_pct=2.4404, r_main_ohm=352.18, r_full_ohm=140.23, r_main_p_ohm=455.76, r_main_n_ohm=352.18, r_full_p_ohm=140.23, r_full_n_ohm=108.36, half_unit_p_ratio=0.49479, half_unit_n_ratio=0.53574
+   replica ff_hot_1v62: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.3653, bracket_p_code=13, step_n_pct=1.7274, bracket_n_code=29, step_max_pct=2.3653, r_main_ohm=357.39, r_full_ohm=153.34, r_main_p_ohm=357.39, r_main_n_ohm=498.35, r_full_p_ohm=109.97, r_full_n_ohm=153.34, half_unit_p_ratio=0.48845, half_unit_n_ratio=0.51817
+   replica ff_hot_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=3.0219, bracket_p_code=4, step_n_pct=2.2301, bracket_n_code=16, step_max_pct=3.0219, r_main_ohm=282.09, r_full_ohm=119.23, r_main_p_ohm=282.09, r_main_n_ohm=387.51, r_full_p_ohm=86.799, r_full_n_ohm=119.23, half_unit_p_ratio=0.50434, half_unit_n_ratio=0.52771
+   replica ss_hot_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.6159, bracket_p_code=33, step_n_pct=1.2919, bracket_n_code=48, step_max_pct=1.6159, r_main_ohm=532.08, r_full_ohm=202.06, r_main_p_ohm=532.08, r_main_n_ohm=656.71, r_full_p_ohm=163.72, r_full_n_ohm=202.06, half_unit_p_ratio=0.48253, half_unit_n_ratio=0.5115
+   replica ss_cold_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.2661, bracket_p_code=50, step_n_pct=1.773, bracket_n_code=27, step_max_pct=1.773, r_main_ohm=476.86, r_full_ohm=208.22, r_main_p_ohm=676.71, r_main_n_ohm=476.86, r_full_p_ohm=208.22, r_full_n_ohm=146.73, half_unit_p_ratio=0.46901, half_unit_n_ratio=0.51926
+   replica ff_cold_rc_high: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.8657, bracket_p_code=6, step_n_pct=3.0146, bracket_n_code=4, step_max_pct=3.0146, r_main_ohm=282.22, r_full_ohm=92.564, r_main_p_ohm=300.83, r_main_n_ohm=282.22, r_full_p_ohm=92.564, r_full_n_ohm=86.838, half_unit_p_ratio=0.49954, half_unit_n_ratio=0.55258
+   replica sf: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.755, bracket_p_code=28, step_n_pct=2.2162, bracket_n_code=16, step_max_pct=2.2162, r_main_ohm=385.1, r_full_ohm=150.28, r_main_p_ohm=488.41, r_main_n_ohm=385.1, r_full_p_ohm=150.28, r_full_n_ohm=118.49, half_unit_p_ratio=0.48285, half_unit_n_ratio=0.52802
+   replica fs: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.5845, bracket_p_code=10, step_n_pct=1.9365, bracket_n_code=23, step_max_pct=2.5845, r_main_ohm=336.79, r_full_ohm=138.22, r_main_p_ohm=336.79, r_main_n_ohm=449.23, r_full_p_ohm=103.63, r_full_n_ohm=138.22, half_unit_p_ratio=0.49403, half_unit_n_ratio=0.5257
+   row replica_monotonic, met: 0 steps (at most 0) at ss_cold_1v98; 8 values from 0 to 0
+   row replica_step, met: 3.02187 % (at most 5) at ff_hot_1v98; 8 values from 1.6159 to 3.0219
+   row replica_range_main, met: 282.087 ohm (at least 264) at ff_hot_1v98; 8 values from 282.09 to 532.08
+   row replica_range_full, met: 208.219 ohm (at most 216) at ss_cold_rc_low; 8 values from 92.564 to 208.22
+   Not a sign-off. Configured netlists; runs in build/crossings/replica/spec
 
 offset
 ------
@@ -49,23 +49,23 @@ Exit status 0.
 
 ::
 
-   calibrate ss_cold_1v98: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.4898e-10..-9.3526e-10, idd_prestart_ua=0.00094191, idd_run=-0.0033196, idd_rest=-5.5218e-09, idd_avg_ma=3.3196, idd_idle_ua=0.0055218, i_pu=0.0041501, i_pd=-0.00417, r_pu_ohm=238.55, r_pd_ohm=237.41, pu_error_pct=-0.6037, pd_error_pct=-1.0783, calibrated=1, code_pu=24, code_pd=13, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003661, residue_pd_mv=0.0003571
-   calibrate ff_hot_1v62: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.3689e-07..-4.965e-07, idd_prestart_ua=0.5167, idd_run=-0.0026891, idd_rest=-6.1225e-07, idd_avg_ma=2.6892, idd_idle_ua=0.61225, i_pu=0.0033581, i_pd=-0.0033389, r_pu_ohm=241.21, r_pd_ohm=242.6, pu_error_pct=0.50206, pd_error_pct=1.082, calibrated=1, code_pu=12, code_pd=29, cycles_to_done=37, alarm=0, residue_pu_mv=0.03049, residue_pd_mv=0.0009167
-   calibrate ff_hot_1v98: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.0727e-07..-8.1815e-07, idd_prestart_ua=0.86273, idd_run=-0.003486, idd_rest=-9.7809e-07, idd_avg_ma=3.486, idd_idle_ua=0.97809, i_pu=0.0040741, i_pd=-0.0040627, r_pu_ohm=243, r_pd_ohm=243.68, pu_error_pct=1.2491, pd_error_pct=1.5323, calibrated=1, code_pu=3, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.01822, residue_pd_mv=0.0006779
-   calibrate ss_hot_rc_low: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-2.5757e-08..-2.3785e-08, idd_prestart_ua=0.024709, idd_run=-0.0027425, idd_rest=-3.4813e-08, idd_avg_ma=2.7425, idd_idle_ua=0.034813, i_pu=0.0033971, i_pd=-0.0034144, r_pu_ohm=238.44, r_pd_ohm=237.23, pu_error_pct=-0.65038, pd_error_pct=-1.155, calibrated=1, code_pu=33, code_pd=49, cycles_to_done=37, alarm=0, residue_pu_mv=0.001003, residue_pd_mv=0.0004124
-   calibrate ss_cold_rc_low: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.7831e-10..-4.7072e-10, idd_prestart_ua=0.00047403, idd_run=-0.0026399, idd_rest=-5.5679e-09, idd_avg_ma=2.6399, idd_idle_ua=0.0055679, i_pu=0.0033544, i_pd=-0.0033681, r_pu_ohm=241.47, r_pd_ohm=240.49, pu_error_pct=0.61277, pd_error_pct=0.20596, calibrated=1, code_pu=49, code_pd=27, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003725, residue_pd_mv=0.0003897
-   calibrate ff_cold_rc_high: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.5428e-09..-3.8398e-09, idd_prestart_ua=0.00465, idd_run=-0.0035027, idd_rest=-8.57e-09, idd_avg_ma=3.5027, idd_idle_ua=0.00857, i_pu=0.0041723, i_pd=-0.0042035, r_pu_ohm=237.28, r_pd_ohm=235.52, pu_error_pct=-1.1337, pd_error_pct=-1.8675, calibrated=1, code_pu=6, code_pd=5, cycles_to_done=37, alarm=0, residue_pu_mv=0.0002771, residue_pd_mv=0.0003458
-   calibrate sf: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-1.8595e-09..-1.0992e-09, idd_prestart_ua=0.0014088, idd_run=-0.002985, idd_rest=-5.7261e-09, idd_avg_ma=2.985, idd_idle_ua=0.0057261, i_pu=0.0037172, i_pd=-0.0037166, r_pu_ohm=242.12, r_pd_ohm=242.16, pu_error_pct=0.88266, pd_error_pct=0.8987, calibrated=1, code_pu=27, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.0004088, residue_pd_mv=0.0003366
-   calibrate fs: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.9609e-08..-4.775e-08, idd_prestart_ua=0.048644, idd_run=-0.0030754, idd_rest=-6.36e-08, idd_avg_ma=3.0754, idd_idle_ua=0.0636, i_pu=0.0037693, i_pd=-0.0037583, r_pu_ohm=238.77, r_pd_ohm=239.47, pu_error_pct=-0.51179, pd_error_pct=-0.22015, calibrated=1, code_pu=10, code_pd=24, cycles_to_done=37, alarm=0, residue_pu_mv=0.005973, residue_pd_mv=0.0003416
-   row pull_up_error, met on the schematic: 1.24913 % (at least -7, at most 7) at ff_hot_1v98; 8 values from -1.1337 to 1.2491
-   row pull_down_error, met on the schematic: -1.86754 % (at least -14, at most 14) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
-   row cycles_to_done, met on the schematic: 37 cycles (at most 48) at ss_cold_1v98; 8 values from 37 to 37
-   row supply_current, met on the schematic: 3.50272 mA (at most 8) at ff_cold_rc_high; 8 values from 2.6399 to 3.5027
-   row calibration_typical, met on the schematic: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
-   row calibration_corners, met on the schematic: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
-   row pull_up_error_stretch, met on the schematic: 1.24913 % (at least -5, at most 5) at ff_hot_1v98; 8 values from -1.1337 to 1.2491
-   row pull_down_error_stretch, met on the schematic: -1.86754 % (at least -10, at most 10) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
-   row sense_residue_pull_up, met on the schematic: 0.03049 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0002771 to 0.03049
-   row sense_residue_pull_down, met on the schematic: 0.0009167 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0003366 to 0.0009167
-   row idle_current_before_start, met on the schematic: 0.86273 uA (at most 1) at ff_hot_1v98; 8 values from 0.00047403 to 0.86273
-   Not a sign-off. Schematic of rawl_preplica, rawl_nreplica, rawl_sense; runs in build/crossings/calibrate/spec
+   calibrate ss_cold_1v98: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.5335e-10..-9.3969e-10, idd_prestart_ua=0.00094646, idd_run=-0.0032991, idd_rest=-5.2372e-09, idd_avg_ma=3.2991, idd_idle_ua=0.0052372, done_level=1.98, i_pu=0.0041501, i_pd=-0.00417, r_pu_ohm=238.55, r_pd_ohm=237.41, pu_error_pct=-0.6037, pd_error_pct=-1.0783, calibrated=1, code_pu=25, code_pd=13, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003463, residue_pd_mv=0.0003248
+   calibrate ff_hot_1v62: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.3325e-07..-4.9286e-07, idd_prestart_ua=0.51306, idd_run=-0.0026704, idd_rest=-6.0985e-07, idd_avg_ma=2.6704, idd_idle_ua=0.60986, done_level=1.62, i_pu=0.0033581, i_pd=-0.0033389, r_pu_ohm=241.21, r_pd_ohm=242.6, pu_error_pct=0.50212, pd_error_pct=1.082, calibrated=1, code_pu=13, code_pd=29, cycles_to_done=37, alarm=0, residue_pu_mv=0.03085, residue_pd_mv=0.0008811
+   calibrate ff_hot_1v98: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.0155e-07..-8.1244e-07, idd_prestart_ua=0.85701, idd_run=-0.0034891, idd_rest=-9.7274e-07, idd_avg_ma=3.4891, idd_idle_ua=0.97274, done_level=1.98, i_pu=0.0040741, i_pd=-0.0040627, r_pu_ohm=243, r_pd_ohm=243.68, pu_error_pct=1.2492, pd_error_pct=1.5323, calibrated=1, code_pu=4, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.01839, residue_pd_mv=0.000644
+   calibrate ss_hot_rc_low: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-2.5324e-08..-2.3587e-08, idd_prestart_ua=0.024427, idd_run=-0.002733, idd_rest=-3.4012e-08, idd_avg_ma=2.733, idd_idle_ua=0.034012, done_level=1.62, i_pu=0.0033971, i_pd=-0.0034144, r_pu_ohm=238.44, r_pd_ohm=237.23, pu_error_pct=-0.65038, pd_error_pct=-1.155, calibrated=1, code_pu=34, code_pd=49, cycles_to_done=37, alarm=0, residue_pu_mv=0.0009583, residue_pd_mv=0.0003765
+   calibrate ss_cold_rc_low: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.8299e-10..-4.7685e-10, idd_prestart_ua=0.00047902, idd_run=-0.0026294, idd_rest=-5.2527e-09, idd_avg_ma=2.6294, idd_idle_ua=0.0052527, done_level=1.62, i_pu=0.0033544, i_pd=-0.0033681, r_pu_ohm=241.47, r_pd_ohm=240.49, pu_error_pct=0.61277, pd_error_pct=0.20596, calibrated=1, code_pu=50, code_pd=27, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003539, residue_pd_mv=0.0003354
+   calibrate ff_cold_rc_high: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.7415e-09..-3.8266e-09, idd_prestart_ua=0.0046661, idd_run=-0.003478, idd_rest=-8.1237e-09, idd_avg_ma=3.478, idd_idle_ua=0.0081237, done_level=1.98, i_pu=0.0041723, i_pd=-0.0042035, r_pu_ohm=237.28, r_pd_ohm=235.52, pu_error_pct=-1.1337, pd_error_pct=-1.8675, calibrated=1, code_pu=7, code_pd=5, cycles_to_done=37, alarm=0, residue_pu_mv=0.000331, residue_pd_mv=0.0003177
+   calibrate sf: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-1.8257e-09..-1.1033e-09, idd_prestart_ua=0.0013981, idd_run=-0.0029825, idd_rest=-5.5452e-09, idd_avg_ma=2.9825, idd_idle_ua=0.0055452, done_level=1.8, i_pu=0.0037172, i_pd=-0.0037166, r_pu_ohm=242.12, r_pd_ohm=242.16, pu_error_pct=0.88266, pd_error_pct=0.8987, calibrated=1, code_pu=28, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003522, residue_pd_mv=0.0003599
+   calibrate fs: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.924e-08..-4.7409e-08, idd_prestart_ua=0.048252, idd_run=-0.0030543, idd_rest=-6.1799e-08, idd_avg_ma=3.0543, idd_idle_ua=0.061799, done_level=1.8, i_pu=0.0037693, i_pd=-0.0037583, r_pu_ohm=238.77, r_pd_ohm=239.47, pu_error_pct=-0.51179, pd_error_pct=-0.22015, calibrated=1, code_pu=11, code_pd=24, cycles_to_done=37, alarm=0, residue_pu_mv=0.005831, residue_pd_mv=0.0003059
+   row pull_up_error, met: 1.24918 % (at least -7, at most 7) at ff_hot_1v98; 8 values from -1.1337 to 1.2492
+   row pull_down_error, met: -1.86754 % (at least -14, at most 14) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
+   row cycles_to_done, met: 37 cycles (at most 48) at ss_cold_1v98; 8 values from 37 to 37
+   row supply_current, met: 3.48911 mA (at most 8) at ff_hot_1v98; 8 values from 2.6294 to 3.4891
+   row calibration_typical, met: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
+   row calibration_corners, met: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
+   row pull_up_error_stretch, met: 1.24918 % (at least -5, at most 5) at ff_hot_1v98; 8 values from -1.1337 to 1.2492
+   row pull_down_error_stretch, met: -1.86754 % (at least -10, at most 10) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
+   row sense_residue_pull_up, met: 0.03085 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.000331 to 0.03085
+   row sense_residue_pull_down, met: 0.0008811 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0003059 to 0.0008811
+   row idle_current_before_start, met: 0.85701 uA (at most 1) at ff_hot_1v98; 8 values from 0.00047902 to 0.85701
+   Not a sign-off. Configured netlists; runs in build/crossings/calibrate/spec

@@ -9,6 +9,30 @@ Wall-clock times on the 8-core build machine, one ngspice thread a run.
    * - Run
      - Wall time
      - Source
+   * - ``signoff run signoff/rawl.toml --only spec``, five drawn cells extracted
+     - 5 min 59 s (41 min 17 s of CPU)
+     - sign-off run, commit 8654813, 2026-12-23
+   * - calibrate deck inside the model bench, one corner, five drawn cells extracted
+     - 76 s (ss_cold) to 95 s (ff_cold)
+     - the same run, the bench's own notes in each corner's ``command.log``
+   * - ``signoff run signoff/rawl.toml --only faults`` (four faults and their clean run)
+     - 21 min 15 s (47 min 48 s of CPU), beside the runs below
+     - sign-off run of the tree committed as d5d0df1, 2026-12-23
+   * - ``signoff run signoff/core.toml`` alone, five drawn cells
+     - 1 min 43 s (11 min 45 s of CPU)
+     - sign-off run of the tree committed as d5d0df1, 2026-12-23
+   * - ``signoff run signoff/crossing.toml`` alone, with the model bench
+     - 2 min 1 s (3 min 36 s of CPU)
+     - sign-off run of the tree committed as d5d0df1, 2026-12-23
+   * - ``make crossings``, five drawn cells
+     - 3 min 12 s (11 min 29 s of CPU)
+     - commit 8654813, 2026-12-23
+   * - ``make model-parameters``, five drawn cells
+     - 1 min 59 s (6 min 49 s of CPU)
+     - commit 38ba6a1, 2026-12-23
+   * - ``make mismatch-ff-cold``, five drawn cells
+     - 4 min 21 s (15 min 10 s of CPU)
+     - commit 6246b9e, 2026-12-23
    * - ``.ci/run`` whole, clean clone of commit 0ed436e, empty HOME (model, logic bench, flow and
        their faults added)
      - 10 min 41 s (CPU time not recorded); ``signoff/rawl.toml`` took 5 min 15 s for its rows

@@ -32,47 +32,50 @@ DONE rises, and only when both searches ended in range.
 
 ## Results
 
-Figures from the CI run of commit 0ed436e (`.ci/run` on a clean clone, which ran `signoff run` on
-`signoff/rawl.toml`, `signoff/core.toml` and `signoff/crossing.toml`), over the corners tt
-(1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ss_cold (1.62 V, -20 C), with
-fixed-seed mismatch at tt. The comparator and the ladder are drawn and simulated extracted
-(capacitance only). The replicas and sense gates are schematic, with estimated wire loads between
-the blocks. `doc/datasheet.rst` gives every row with its source and the figures at each corner.
+Figures from `signoff run signoff/rawl.toml --only spec` at commit 8654813 and `signoff run` of
+`signoff/core.toml` and `signoff/crossing.toml` at commit d5d0df1, which hold the circuits of
+this release, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+-20 C) and ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. All five analog cells are
+drawn and simulated extracted (capacitance only), with estimated wire loads on the routes between
+them. `doc/datasheet.rst` gives every row with its source and the figures at each corner.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
 | Pull-up error | within 7% (stretch 5%) | -1.13% to +0.61% | ff_cold |
 | Pull-down error | within 14% (stretch 10%) | -1.87% to +0.21% | ff_cold |
-| Pull-up error, 10 mismatch samples | within 7% | -0.93% to +0.67% | tt |
-| Pull-down error, 10 mismatch samples | within 14% | -0.73% to +0.08% | tt |
+| Pull-up error, 10 mismatch samples | within 7% | -0.83% to +0.21% | tt |
+| Pull-down error, 10 mismatch samples | within 14% | -2.45% to -0.01% | tt |
 | Replica steps that do not fall, 64 codes, both cells | 0 | 0, also in 30 mismatch samples at each corner | every corner |
 | Replica step at 240 ohm | at most 5% | 1.62% to 3.01% | ff_cold |
-| Main device alone, stronger cell | at least 264 ohm | 282.2 ohm | ff_cold |
-| Code 63 with the half finger off, weaker cell | at most 216 ohm | 206.0 ohm | ss_cold |
-| Comparator offset, 3 sigma about the mean, 30 samples, extracted | within 8 mV | -5.56 mV to +5.17 mV | 0.81 V common mode |
-| Comparator delay at 1 mV overdrive, extracted | at most 10 ns | 1.29 ns to 2.97 ns | ss_hot |
-| Ladder vref against OVDD/2, extracted | within 0.2% | -0.017% to +0.009% | ss_cold |
-| Ladder vref, 3 sigma about the mean, 30 samples, extracted | within 0.2% | -0.130% to +0.149% | tt |
+| Main device alone, stronger cell | at least 264 ohm | 282.1 ohm | ff, 85 C, 1.98 V |
+| Code 63 with the half finger off, weaker cell | at most 216 ohm | 208.2 ohm | ss_cold |
+| Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -5.56 mV to +5.17 mV | 0.81 V common mode |
+| Comparator delay at 1 mV overdrive | at most 10 ns | 1.29 ns to 2.97 ns | ss_hot |
+| Ladder vref against OVDD/2 | within 0.2% | -0.018% to +0.008% | ss_cold |
+| Ladder vref, 3 sigma about the mean, 30 samples | within 0.2% | -0.131% to +0.148% | tt |
+| Sense gate on-resistance at OVDD/2 | at most 50 kohm | 0.28 kohm to 2.93 kohm | ss_cold |
 | Clock edges from START to DONE | at most 48 | 37 | every corner |
-| Average OVDD current during calibration | at most 8 mA | 3.08 mA | tt |
-| OVDD current before START | at most 1 uA | 0.0005 uA to 0.025 uA, and 0.86 uA at ff, 85 C, 1.98 V | the crossing |
+| Average OVDD current during calibration | at most 8 mA | 3.07 mA | tt |
+| OVDD current before START | at most 1 uA | 0.0005 uA to 0.024 uA, and 0.86 uA at ff, 85 C, 1.98 V | the crossing |
 | Sense residue at the deciding strobe | at most 0.1 mV | 0.0010 mV | ss_hot |
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 | Model codes against transistor codes | within 1 LSB | 0 LSB | every corner |
-| Model calibrations with ALARM, 216 to 264 ohm | 0 | 0 | every corner |
+| Model calibrations with ALARM, or ending at code 0 or 63, 216 to 264 ohm | 0 | 0 | every corner and the crossing |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
 | Routed state machine, worst slack with 5% derate | at least 0 | 0.970 ns slow, 0.296 ns fast (hold) | fast |
 | Routing DRC, unrouted nets, antenna violations | 0 | 0 | |
 
-The codes found are 17 and 20 at tt, 33 and 49 at ss_hot, 6 and 5 at ff_cold, and 49 and 27 at
-ss_cold, and the real-number model finds the same codes at every corner. The drawn comparator is
-1114 um^2 and the ladder 5373 um^2, both clean in KLayout's and Magic's DRC and matched in LVS.
-The routed state machine is 374 cells in 6675 um^2 and draws 2.08 uA in idle with its clock gated.
-Off the locked corners, `make crossings` runs the replica, offset and calibrate benches at eight
-crossings (`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply
-crossing in CI.
+The codes found are 18 and 20 at tt, 34 and 49 at ss_hot, 7 and 5 at ff_cold, and 50 and 27 at
+ss_cold, and the real-number model finds the same codes at every corner. Over 216 to 264 ohm no
+code is 0 or 63, so a one-step update always has a step left. The five drawn cells total
+9940 um^2, every one clean in KLayout's and Magic's DRC and matched in LVS, and the replicas'
+shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. The routed state machine
+is 374 cells in 6675 um^2 and draws 2.08 uA in idle with its clock gated. Off the locked corners,
+`make crossings` runs the replica, offset and calibrate benches at eight crossings
+(`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply crossing
+in CI.
 
-![The drawn comparator (left) and ladder (right)](doc/core.png)
+![The drawn comparator, ladder, sense gates, pull-up replica and pull-down replica](doc/core.png)
 
 ## Interface
 
@@ -101,15 +104,15 @@ make check         # builds from source, runs the sign-off and the tests, prints
 ```
 
 `make replica`, `make offset`, `make model` and `make calibrate CORNER=ss_hot` run one bench at
-one corner. `make layout` draws the comparator and the ladder into `build/gds/`, and `make plot`
+one corner. `make layout` draws the five analog cells into `build/gds/`, and `make plot`
 redraws `doc/core.png` from them. `make flow` runs the state machine through the OpenROAD flow and
 redraws `doc/flow.png`. `make model-parameters` rewrites the model's parameters at the four
 corners in `model/parameters/`, which the logic bench reads, and `make plots` redraws the
-datasheet's curves. Four longer runs are recorded in `doc/runs/` rather than run in CI:
+datasheet's curves. Five longer runs are recorded in `doc/runs/` rather than run in CI:
 `make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
 crossings between the locked corners), `make mismatch-ff-cold` (the calibration over
-10 mismatch samples at ff_cold, the corner with the largest step) and `make noise` (the
-comparator's noise estimate).
+10 mismatch samples at ff_cold, the corner with the largest step), `make noise` (the
+comparator's noise estimate) and `make sense-load` (the load on vsen behind the sense row).
 
 ## Requirements
 
@@ -129,11 +132,11 @@ comparator's noise estimate).
 | Path | Content |
 |---|---|
 | `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
-| `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
+| `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`, `rawl_sense.py`, `rawl_preplica.py`, and `rawl_nreplica.py`, which reuses the pull-up's array), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, and `rawl_cosim.sv`, its d_cosim wrapper |
 | `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
-| `bench/` | the calibrate, replica, offset, ladder, wiring and noise decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`) and `crossings.toml` for `make crossings` |
+| `bench/` | the calibrate, replica, offset, ladder, sense, sense load, wiring and noise decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`) and `crossings.toml` for `make crossings` |
 | `flow/` | the OpenROAD flow's configuration and constraints, `run.sh`, the per-corner timing and power script, the report reader and the plot |
-| `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the drawn core, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
+| `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the five drawn cells, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
 | `tests/` | the state machine's testbench, tests of `calibrate_post.py`, the model, the model bench, the logic bench, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
 | `doc/` | the datasheet with its plots, the design review, the failure log and recorded runs |
