@@ -117,7 +117,7 @@ plots: rtl layout
 	@for corner in $(MODEL_CORNERS); do \
 	  [ -f build/model_parameters/spec/model/$$corner/model.log ] && [ -f build/model_parameters/spec/model/$$corner/model_parameters.txt ] || { $(MAKE) model-parameters || exit 1; break; }; \
 	done
-	$(SIGNOFF) sim $(CONFIG) replica --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 2 --out build/plots/replica
+	$(SIGNOFF) sim signoff/core.toml replica --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 2 --out build/plots/replica
 	$(SIGNOFF) sim signoff/core.toml offset --corner tt --samples 30 -j 2 --out build/plots/offset
 	$(PYTHON) doc/plots.py --replica build/plots/replica --model build/model_parameters --offset build/plots/offset --out doc
 
