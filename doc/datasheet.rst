@@ -420,7 +420,7 @@ calibrated (``make mismatch-ff-cold`` at 6246b9e, ``doc/runs/mismatch_ff_cold.tx
 .. figure:: replica_resistance.png
 
    Replica resistance at OVDD/2 against code at the four corners, half finger on (replica bench,
-   extracted cells, ``make plots`` at commit COMMIT_PLOTS).
+   extracted cells, ``make plots`` at commit 8e2fdfd).
 
 Model
 -----
@@ -482,7 +482,7 @@ from ``signoff run signoff/crossing.toml`` at d5d0df1.
 .. figure:: model_error.png
 
    Calibrated driver error against the reference from 216 to 264 ohm at the four corners
-   (model, ``make plots`` at commit COMMIT_PLOTS).
+   (model, ``make plots`` at commit 8e2fdfd).
 
 Comparator
 ----------
