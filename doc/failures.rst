@@ -44,8 +44,9 @@ No step left at fast, hot and high supply
    With 29 main fingers a 264 ohm reference ended the pull-up search at code 0 at ff, 85 C and
    1.98 V, so the range had no code of headroom there and a one-step tracking update could not
    follow any further drift. The main device is now 28 fingers. The model bench at that crossing
-   gives code 1 at 264 ohm and code 8 at 216 ohm, and code 63 is 208.2 ohm at ss_cold (replica
-   and model benches, schematic replicas, ``signoff sim`` of 29a68e6).
+   gives code 1 at 264 ohm and code 8 at 216 ohm, and code 63 is 208.2 ohm at ss_cold
+   (``signoff sim`` of the replica and model benches on the netlists of 29a68e6, replicas still
+   schematic).
 
 Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
@@ -164,6 +165,35 @@ Switch rows redrawn on the shared primitives
    within 0.16 um of them (li.3), and the strap had no poly pad under a contact at a gate's end
    (licon.8 in Magic). The strap is now placed 0.45 um above the diffusion, and every strap
    contact gets a 0.27 um poly pad.
+
+Replica layout
+--------------
+
+Tap-column contacts 5 nm too close
+   The drawing functions rounded every contact centre to 1 nm and every edge to 5 nm, so in a
+   long tap column some neighbours came 0.165 um apart (licon.2 in both decks). The first centre
+   is now rounded once onto the 5 nm grid and the others stepped from it by the pitch.
+
+Floating dummy gates in the pull-down replica
+   LVS found 31 devices against 25 because the end dummies' gate met1 stopped at the diffusion
+   edge, short of the 0.5 um strip's li, which starts 0.065 um above it. The met1 now runs up to
+   the strip's li.
+
+Fingers too far from a substrate tap
+   Magic flagged the middle fingers of the 46 um wide nfet array as n-diffusion 15 um or more
+   from a p-tap (LU.2). A li-only tap strip now runs under each row's gate tracks in both replica
+   cells, where met1 crosses it freely.
+
+Pull-down strap at its limit
+   With 3.5 um bands the nfet array's straps came to 0.40 ohm at Magic's typical sheet
+   resistance and 0.50 ohm at its highest. The bands are 3.8 um, for 0.37 and 0.38 ohm
+   (0.46 and 0.47 ohm at the highest sheet).
+
+Replica plot on a mixed configuration
+   ``make plots`` stopped because the replica runs of ``signoff/rawl.toml`` are marked
+   configured once every cell has a layout, which the plot cannot name as schematic or extracted.
+   The plot now takes the replica runs from ``signoff/core.toml``, which holds the drawn cells
+   alone.
 
 Sense layout
 ------------
