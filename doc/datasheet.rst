@@ -610,12 +610,13 @@ the range figures move by that fraction.
 The sense cell draws its two selected gates, the always-on reference gate and its dummy side by
 side in one orientation, each an nfet_01v8_lvt 4/0.15 finger under three pfet_01v8_lvt 8/0.75
 fingers whose strips read in, out, in, out. From the cell alone vsen carries 90.5 fF with the
-ZQ gate selected and vrefs 121.6 fF (ac runs at 1 MHz on the extracted cell at tt). Against the
-schematic's 12.5 fF the extra 31 fF on vrefs is mostly Magic's: where the dummy's source and drain
-are one net, the extracted netlist gives that source the whole net's diffusion area while the
-other devices keep their own, 52.8 um^2 of p-diffusion where 31.7 um^2 are drawn. With the area
-counted once the excess is 8.6 fF. vrefs sits at vref for the whole search, so its load sets no
-settling.
+ZQ gate selected and vrefs 121.6 fF, extracted at tt (``make sense-load`` at 38ba6a1,
+``doc/runs/sense_load.txt``). The schematic gives 57.0 fF and 69.5 fF, an excess of 12.5 fF on
+vrefs (``signoff sim signoff/core.toml sense_load --corner tt --schematic`` at 7ae0147). Most of
+the extracted excess of 31 fF is Magic's: where the dummy's source and drain are one net, the
+extracted netlist of ``signoff run signoff/core.toml`` gives that source the whole net's diffusion
+area while the other devices keep their own, 52.8 um^2 of p-diffusion where 31.7 um^2 are drawn.
+vrefs sits at vref for the whole search, so its load sets no settling.
 
 .. figure:: core.png
 

@@ -257,9 +257,12 @@ numbers and are listed here with the layout that answers them.
      - At ff, 85 C and 1.98 V with a 264 ohm reference the pull-up search ends at code 0. The
        final comparison at code 1 sees ZQ 1.5 mV above OVDD/2 and code 0 is 20.5 mV below, so
        the driver is 267.7 ohm (+1.4%) and correct, but the range has no code left there and a
-       one-step tracking update could not follow further drift.
+       one-step tracking update could not follow further drift (calibrate waveforms of the CI
+       run of 6ca32d0 at that crossing, schematic replicas).
      - The pull-up's main device is 28 fingers. At that crossing 264 ohm gives code 1 and
-       216 ohm code 8 (model), and code 63 stays 208.2 ohm at ss_cold. The model fault is now the
+       216 ohm code 8 (model, ``signoff run signoff/crossing.toml`` of the d5d0df1 tree), and
+       code 63 stays 208.2 ohm at ss_cold (extracted, ``signoff run signoff/core.toml`` of the
+       same tree). The model fault is now the
        main device's four-finger part left out, 24 of 28 fingers.
      - model bench, project row model_saturated_codes at every corner (``signoff/rawl.toml``) and
        at ff_hot_1v98 (``signoff/crossing.toml``, with model_range_216_264);
@@ -308,7 +311,8 @@ numbers and are listed here with the layout that answers them.
      - Every replica strip carries licons at full density, 0.04 um from its ends (two on a
        0.6 um pfet finger, one on a 0.5 um nfet finger). The shared straps are met3 and met4
        bands joined by via3 over their whole area, 0.35 to 0.38 ohm from the farthest strip to
-       the pin, computed from the drawn geometry because the extraction holds no resistance.
+       the pin, computed by hand from the drawn geometry of d5d0df1 because the extraction holds
+       no resistance.
      - replica rows on each extracted cell in ``signoff/core.toml``; strap figures in the
        datasheet
    * - 26

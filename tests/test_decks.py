@@ -40,6 +40,13 @@ def run_deck(deck, case, tmp_path, vdd=1.8):
     return figures, run.stdout
 
 
+def run_calibrate(case, tmp_path):
+    """Run the calibrate deck, whose state machine runs in d_cosim from make rtl's image."""
+    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
+        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
+    return run_deck("calibrate.sp", case, tmp_path, vdd=1.8)
+
+
 # pull-up G = 2.5 mS + (c + 1/2) 0.1 mS: 240.96 ohm at code 16, 235.29 ohm at 17
 # pull-down G = 2.0 mS + (c + 1/2) 0.05 mS: 242.42 ohm at code 42, 239.52 ohm at 43
 STEP_STRONG_PCT = 100 * (1 / 4.15e-3 - 1 / 4.25e-3) / 240
@@ -118,10 +125,7 @@ def test_ladder_without_reference_fails(tmp_path):
 @pytest.mark.parametrize("case, current_ua", [("calibrate_prestart_1ua.spice", 1.0),
                                               ("calibrate_prestart_half_ua.spice", 0.5)])
 def test_calibrate_prestart_current(tmp_path, case, current_ua):
-    # the state machine runs in d_cosim, so make rtl must have built its image
-    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
-        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
-    figures, _ = run_deck("calibrate.sp", case, tmp_path)
+    figures, _ = run_calibrate(case, tmp_path)
     assert figures["idd_prestart_ua"] == pytest.approx(current_ua, rel=0.01)
 
 
@@ -201,12 +205,6 @@ def final_levels(folder):
 
 def final_code(levels, prefix):
     return sum(levels[f"v({prefix}{bit})"] << bit for bit in range(6))
-
-
-def run_calibrate(case, tmp_path):
-    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
-        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
-    return run_deck("calibrate.sp", case, tmp_path, vdd=VDD)
 
 
 @pytest.mark.parametrize("case", sorted(KNOWN_RUNS))
