@@ -15,7 +15,7 @@ all: rtl
 
 rtl: $(VVP)
 
-$(VVP): rtl/rawl_fsm.sv rtl/rawl_cosim.sv
+$(VVP): rtl/rawl_fsm.sv rtl/rawl_clock_gate.sv rtl/rawl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s rawl_cosim $^
 

@@ -39,9 +39,12 @@ xrawl ovdd 0 zq clk cmp_en sense_pu sense_pd
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 
+* the tracking inputs are held low, so only the full calibration runs
 alogic [cmp start rst_n clk] [cmp_d start_d rst_n_d clk_d] to_logic
-afsm [cmp_d start_d rst_n_d clk_d]
-+ [alarm_d done_d
+atie [0 0 0 0 0 0 0] [interval3_d interval2_d interval1_d interval0_d upd_ack_d short_start_d track_d] to_logic
+afsm [interval3_d interval2_d interval1_d interval0_d upd_ack_d short_start_d track_d
++  cmp_d start_d rst_n_d clk_d]
++ [sat_d busy_d upd_req_d alarm_d done_d
 +  code_pd5_d code_pd4_d code_pd3_d code_pd2_d code_pd1_d code_pd0_d
 +  code_pu5_d code_pu4_d code_pu3_d code_pu2_d code_pu1_d code_pu0_d
 +  cmp_en_d sense_pd_d sense_pu_d
@@ -49,14 +52,14 @@ afsm [cmp_d start_d rst_n_d clk_d]
 +  pub_on6_d pub_on5_d pub_on4_d pub_on3_d pub_on2_d pub_on1_d pub_on0_d
 +  pua_on6_d pua_on5_d pua_on4_d pua_on3_d pua_on2_d pua_on1_d pua_on0_d] fsm
 aanalog
-+ [alarm_d done_d
++ [sat_d busy_d upd_req_d alarm_d done_d
 +  code_pd5_d code_pd4_d code_pd3_d code_pd2_d code_pd1_d code_pd0_d
 +  code_pu5_d code_pu4_d code_pu3_d code_pu2_d code_pu1_d code_pu0_d
 +  cmp_en_d sense_pd_d sense_pu_d
 +  pdn_on6_d pdn_on5_d pdn_on4_d pdn_on3_d pdn_on2_d pdn_on1_d pdn_on0_d
 +  pub_on6_d pub_on5_d pub_on4_d pub_on3_d pub_on2_d pub_on1_d pub_on0_d
 +  pua_on6_d pua_on5_d pua_on4_d pua_on3_d pua_on2_d pua_on1_d pua_on0_d]
-+ [alarm done
++ [sat busy upd_req alarm done
 +  code_pd5 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0
 +  code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0
 +  cmp_en sense_pd sense_pu
@@ -67,6 +70,9 @@ aanalog
 * host pins
 calarm alarm 0 5f
 cdone done 0 5f
+cupd_req upd_req 0 5f
+cbusy busy 0 5f
+csat sat 0 5f
 
 * driver units, half finger on, outputs held at OVDD/2
 xdrvpu vdrv 0 drvpu vdrv vdrv code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 rawl_preplica

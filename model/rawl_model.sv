@@ -204,6 +204,10 @@ module rawl_model (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       start,
+    input  logic       track,
+    input  logic       short_start,
+    input  logic [3:0] interval,
+    input  logic       upd_ack,
     output logic [6:0] pua_on,
     output logic [6:0] pub_on,
     output logic [6:0] pdn_on,
@@ -214,7 +218,10 @@ module rawl_model (
     output logic [5:0] code_pu,
     output logic [5:0] code_pd,
     output logic       done,
-    output logic       alarm
+    output logic       alarm,
+    output logic       upd_req,
+    output logic       busy,
+    output logic       sat
 );
 
     rawl_fsm fsm (.*);
