@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load plots flow signoff test check clean
+.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load ron plots flow signoff test check clean
 
 all: rtl
 
@@ -60,7 +60,7 @@ zq-open: rtl layout
 	@mkdir -p build doc/runs
 	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --at rzq=1e9 > build/zq_open.log 2>&1; \
 	status=$$?; \
-	{ echo "# written by make zq-open: calibrate bench at tt with ZQ open (rzq = 1 Gohm), signoff sim exit status $$status"; \
+	{ echo "# written by make zq-open from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff || echo ' with uncommitted changes'): calibrate bench at tt with ZQ open (rzq = 1 Gohm), signoff sim exit status $$status"; \
 	  cat build/zq_open.log; } > doc/runs/zq_open_tt.txt; \
 	cat doc/runs/zq_open_tt.txt; \
 	grep -q 'calibrated=0, code_pu=32, code_pd=32, cycles_to_done=[0-9]*, alarm=1' build/zq_open.log \
@@ -108,6 +108,27 @@ sense-load: rtl layout
 	{ echo "# written by make sense-load from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout signoff || echo ' with uncommitted changes'): sense_load bench on the extracted sense cell and comparator, small-signal capacitance at 1 MHz, signoff sim exit status $$status"; \
 	  cat build/sense_load.log; } > doc/runs/sense_load.txt; \
 	cat doc/runs/sense_load.txt; \
+	exit $$status
+
+# driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes, recorded in doc/runs
+RON_CORNERS := tt ss_hot ff_cold ss_cold
+
+ron: rtl layout
+	@mkdir -p build/ron doc/runs
+	@status=0; \
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(subst $(eval) ,$(comma),$(RON_CORNERS)) --samples 0 -j 4 --out build/ron/calibrate > build/ron/calibrate.log 2>&1 || status=1; \
+	{ echo "# written by make ron from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff || echo ' with uncommitted changes'): calibrate bench at each corner for its codes, then the ron bench at those codes"; \
+	  grep '^calibrate ' build/ron/calibrate.log; \
+	  for corner in $(RON_CORNERS); do \
+	    codes=$$(sed -n "s/^calibrate $$corner: .* code_pu=\([0-9]*\), code_pd=\([0-9]*\),.*/\1 \2/p" build/ron/calibrate.log); \
+	    set -- $$codes; \
+	    if [ $$# -ne 2 ]; then echo "ron: no codes from the calibrate run at $$corner"; status=1; continue; fi; \
+	    $(SIGNOFF) sim $(CONFIG) ron --corner $$corner --samples 0 --at code_pu=$$1 --at code_pd=$$2 --out build/ron/$$corner > build/ron/$$corner.log 2>&1 || status=1; \
+	    grep '^ron ' build/ron/$$corner.log; \
+	    [ $$(grep -o 'ron_p[ud]_[258]0=[0-9.]*' build/ron/$$corner.log | wc -l) -eq 6 ] || { echo "ron: six figures expected at $$corner"; status=1; }; \
+	  done; \
+	  echo "# exit status $$status"; } > doc/runs/ron.txt; \
+	cat doc/runs/ron.txt; \
 	exit $$status
 
 # datasheet plots in doc/, from the replica and offset benches and the model's sweep

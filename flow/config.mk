@@ -5,7 +5,7 @@ export DESIGN_NAME = rawl_fsm
 export DESIGN_NICKNAME = rawl_fsm
 export PLATFORM = sky130hd
 
-export VERILOG_FILES = $(RAWL_ROOT)/rtl/rawl_fsm.sv
+export VERILOG_FILES = $(RAWL_ROOT)/rtl/rawl_fsm.sv $(RAWL_ROOT)/rtl/rawl_clock_gate.sv
 export VERILOG_DEFINES = -DRAWL_CLOCK_GATE_CELL
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(RAWL_FLOW)/constraint.sdc

@@ -16,10 +16,14 @@ set_input_delay -clock clk -clock_fall -max 10 [get_ports cmp]
 set_input_delay -clock clk -clock_fall -min 0 [get_ports cmp]
 
 # asynchronous inputs
-# start and rst_n are synchronised inside, so their delay is bounded and no hold check applies
-set_input_delay 0 -clock clk [get_ports {start rst_n}]
-set_max_delay 10 -ignore_clock_latency -from [get_ports {start rst_n}]
-set_false_path -hold -from [get_ports {start rst_n}]
+# these are synchronised inside, so their delay is bounded and no hold check applies
+set_input_delay 0 -clock clk [get_ports {start rst_n track short_start upd_ack}]
+set_max_delay 10 -ignore_clock_latency -from [get_ports {start rst_n track short_start upd_ack}]
+set_false_path -hold -from [get_ports {start rst_n track short_start upd_ack}]
+
+# interval setting
+# changed only while TRACK is low, when the counter it sets is held in reset
+set_false_path -from [get_ports {interval[*]}]
 
 # outputs
 # the replica enables, sense selects and cmp_en must be steady 40 ns before the comparator strobe

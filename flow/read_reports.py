@@ -102,6 +102,7 @@ def figures(work):
         "die_area_um2": lambda: metric(final, "finish__design__die__area"),
         "cells": lambda: count(metric(final, "finish__design__instance__count"), final, "cells"),
         "idle_current_ua": lambda: supply_current_ua(reports / "power_idle.rpt"),
+        "track_current_ua": lambda: supply_current_ua(reports / "power_track.rpt"),
         "run_current_ua": lambda: supply_current_ua(reports / "power_run.rpt"),
     }
     values = {}

@@ -8,7 +8,7 @@ module rawl_clock_gate (
 
 `ifdef RAWL_CLOCK_GATE_CELL
     // the layout flow takes the kit's integrated gate, which it times as one cell
-    sky130_fd_sc_hd__dlclkp_1 cell (.CLK(clk), .GATE(enable), .GCLK(gated_clock));
+    sky130_fd_sc_hd__dlclkp_1 icg (.CLK(clk), .GATE(enable), .GCLK(gated_clock));
 `else
     logic enable_latched;
 

@@ -11,11 +11,15 @@ CASES = ROOT / "tests" / "cases"
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
-def run_deck(deck, case, tmp_path, vdd=1.8):
+def run_deck(deck, case, tmp_path, vdd=1.8, replace=()):
     """Run a bench deck in plain ngspice with the stand-in cells of one case and return its figures."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    lines = (ROOT / "bench" / deck).read_text().splitlines()
+    text = (ROOT / "bench" / deck).read_text()
+    for old, new in replace:
+        assert old in text, f"{deck} holds no '{old}'"
+        text = text.replace(old, new)
+    lines = text.splitlines()
     # the stand-ins replace every cell, so the deck's own includes of project cells are dropped
     body = [line for line in lines[1:] if not line.startswith('.include "$ROOT/spice/')]
     # ngspice lower-cases a model's string parameters, so the state machine's image is linked
@@ -290,3 +294,25 @@ def test_sense_load_known(tmp_path):
 def test_sense_load_without_comparator_fails(tmp_path):
     with pytest.raises(AssertionError):
         run_deck("sense_load.sp", "sense_known.spice", tmp_path)
+
+
+# pull-up G = (2.5 mS + 21.5 x 0.1 mS)(1 + s/2) and pull-down G = (2.0 mS + 42.5 x 0.05 mS)(1.5 - s/2)
+# at VOUT = s OVDD, so the pull-up falls and the pull-down rises with s
+RON_CODES = (".param code_pu=32 code_pd=32", ".param code_pu=21 code_pd=42")
+
+
+@pytest.mark.parametrize("share", [0.2, 0.5, 0.8])
+def test_ron_known(tmp_path, share):
+    figures, _ = run_deck("ron.sp", "ron_known.spice", tmp_path, replace=[RON_CODES])
+    percent = round(100 * share)
+    assert figures["code_pu"] == 21
+    assert figures["code_pd"] == 42
+    assert figures[f"ron_pu_{percent}"] == pytest.approx(1 / (4.65e-3 * (1 + share / 2)) / 240, rel=1e-4)
+    assert figures[f"ron_pd_{percent}"] == pytest.approx(1 / (4.125e-3 * (1.5 - share / 2)) / 240, rel=1e-4)
+
+
+def test_ron_open_gives_no_figure(tmp_path):
+    figures, output = run_deck("ron.sp", "ron_open.spice", tmp_path, replace=[RON_CODES])
+    assert not [name for name in figures if name.startswith("ron_")]
+    assert "the pull-up unit does not conduct at 50% of OVDD" in output
+    assert "the pull-down unit does not conduct at 50% of OVDD" in output

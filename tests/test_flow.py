@@ -16,6 +16,7 @@ WORK_LAYOUT = {
     "reports/timing_fast.rpt": "flow_timing_hold_worse.rpt",
     "reports/unrouted.rpt": "flow_unrouted.rpt",
     "reports/power_idle.rpt": "flow_power_idle.rpt",
+    "reports/power_track.rpt": "flow_power_idle.rpt",
     "reports/power_run.rpt": "flow_power_idle.rpt",
     "orfs/logs/sky130hd/rawl_fsm/base/5_2_route.json": "flow_route_metrics.json",
     "orfs/logs/sky130hd/rawl_fsm/base/6_report.json": "flow_final_metrics.json",
@@ -80,6 +81,7 @@ def test_reader_prints_every_figure(tmp_path):
     assert float(figures["core_area_um2"]) == pytest.approx(5885.64)
     assert figures["cells"] == "374"
     assert float(figures["idle_current_ua"]) == pytest.approx(2.077, abs=1e-3)
+    assert float(figures["track_current_ua"]) == pytest.approx(2.077, abs=1e-3)
 
 
 def test_reader_fails_without_a_report(tmp_path):
