@@ -1,9 +1,17 @@
-// clock, reset, host controls and the model of the macro, included in a testbench module
-
     localparam realtime PERIOD = 100ns;
     localparam realtime INPUT_LEAD = 20ns;
     localparam int FULL_LIMIT = 60;
 
+    // the reset test defines HARNESS_INPUTS_UNKNOWN so that every input starts unknown
+`ifdef HARNESS_INPUTS_UNKNOWN
+    logic       clk;
+    logic       rst_n;
+    logic       start;
+    logic       track;
+    logic       short_start;
+    logic [3:0] interval;
+    logic       upd_ack;
+`else
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
     logic       start = 1'b0;
@@ -11,6 +19,7 @@
     logic       short_start = 1'b0;
     logic [3:0] interval = '0;
     logic       upd_ack = 1'b0;
+`endif
 
     logic [6:0] pua_on;
     logic [6:0] pub_on;
@@ -45,61 +54,73 @@
         repeat (4) @(negedge clk);
     endtask
 
-    // one full calibration on a START pulse; edges counts from the first edge after START rises
-    // to the edge that raises DONE, 0 when DONE did not rise within FULL_LIMIT edges
-    task automatic full_calibration(output int edges);
+    // one full calibration on a START pulse
+    // edges counts from the first edge after START rises to the edge that raises DONE, and is 0
+    // when DONE did not rise within FULL_LIMIT edges. START falls after edge release_at, or stays
+    // high when release_at is 0, and a second pulse of two edges rises after edge pulse_at
+    task automatic full_calibration(output int edges, input int release_at = 4, input int pulse_at = 0);
         edges = 0;
         before_edge();
         start = 1'b1;
         for (int edge_number = 1; edge_number <= FULL_LIMIT && edges == 0; edge_number++) begin
             @(posedge clk);
             #1ns;
-            if (edge_number == 4)
+            if (edge_number == release_at)
+                start = 1'b0;
+            if (pulse_at > 0 && edge_number == pulse_at)
+                start = 1'b1;
+            if (pulse_at > 0 && edge_number == pulse_at + 2)
                 start = 1'b0;
             if (edge_number > 3 && done === 1'b1)
                 edges = edge_number;
         end
-        start = 1'b0;
+        if (release_at > 0)
+            start = 1'b0;
     endtask
 
     // host controller
-    // UPD_ACK follows UPD_REQ, rising grant_latency edges after it and falling release_latency
-    // edges after it falls
+    // it samples UPD_REQ just after each rising edge, raises UPD_ACK INPUT_LEAD before the edge
+    // grant_latency cycles later, and lowers it in the same way release_latency cycles after
+    // UPD_REQ falls
     int grant_latency = 1;
     int release_latency = 1;
     bit controller_on = 1'b1;
 
-    always @(posedge clk)
-        if (controller_on) begin
-            if (upd_req === 1'b1 && upd_ack !== 1'b1) begin
-                repeat (grant_latency) @(posedge clk);
-                if (upd_req === 1'b1)
-                    upd_ack <= #(INPUT_LEAD) 1'b1;
-            end else if (upd_req !== 1'b1 && upd_ack === 1'b1) begin
-                repeat (release_latency) @(posedge clk);
-                upd_ack <= #(INPUT_LEAD) 1'b0;
-            end
+    initial forever begin
+        @(posedge clk);
+        #1ns;
+        if (controller_on && upd_req === 1'b1 && upd_ack !== 1'b1) begin
+            #(PERIOD - INPUT_LEAD - 1ns + grant_latency * PERIOD);
+            if (controller_on && upd_req === 1'b1)
+                upd_ack = 1'b1;
+        end else if (controller_on && upd_req !== 1'b1 && upd_ack === 1'b1) begin
+            #(PERIOD - INPUT_LEAD - 1ns + release_latency * PERIOD);
+            if (controller_on)
+                upd_ack = 1'b0;
         end
+    end
 
-    // one short calibration on a SHORT_START pulse; edges counts from the first edge after
-    // UPD_ACK rises to the edge on which UPD_REQ falls, 0 when no window ended within limit edges
+    // one short calibration on a SHORT_START pulse, with TRACK already high
+    // edges counts from the first edge that sees UPD_REQ and UPD_ACK both high to the edge on which
+    // UPD_REQ falls, and is 0 when no window ended within limit edges of the pulse
     task automatic short_calibration(output int edges, input int limit = 60);
-        int  edge_number;
-        bit  granted;
+        int edge_number;
+        bit granted;
+
         edges = 0;
+        edge_number = 0;
         granted = 1'b0;
         before_edge();
         short_start = 1'b1;
-        edge_number = 0;
         for (int count = 1; count <= limit && edges == 0; count++) begin
             @(posedge clk);
-            if (count == 4)
-                short_start = 1'b0;
-            if (upd_ack === 1'b1)
+            if (upd_req === 1'b1 && upd_ack === 1'b1)
                 granted = 1'b1;
             if (granted)
                 edge_number++;
             #1ns;
+            if (count == 4)
+                short_start = 1'b0;
             if (granted && upd_req !== 1'b1)
                 edges = edge_number;
         end

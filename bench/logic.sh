@@ -4,8 +4,9 @@ set -u -o pipefail
 
 run_dir=${SIGNOFF_DIR:-build/logic}
 corners=(tt ss_hot ff_cold ss_cold)
-logic_sources=(bench/logic_tb.sv model/rawl_model.sv rtl/rawl_fsm.sv)
-reset_sources=(bench/logic_reset_tb.sv rtl/rawl_fsm.sv)
+design_sources=(rtl/rawl_fsm.sv rtl/rawl_clock_gate.sv)
+logic_sources=(bench/logic_tb.sv model/rawl_model.sv rtl/rawl_cosim.sv "${design_sources[@]}")
+reset_sources=(bench/logic_reset_tb.sv model/rawl_model.sv "${design_sources[@]}")
 
 stop() {
     echo "logic: $*" >&2
@@ -23,7 +24,7 @@ figure() {
 
 mkdir -p "$run_dir" || stop "cannot make $run_dir"
 
-for source in "${logic_sources[@]}" "${reset_sources[@]}"; do
+for source in "${logic_sources[@]}" "${reset_sources[@]}" bench/harness.svh; do
     [[ -f $source ]] || stop "no $source"
 done
 for corner in "${corners[@]}"; do
@@ -35,6 +36,8 @@ iverilog -g2012 -Wall -s logic_tb -o "$run_dir/logic_tb.vvp" "${logic_sources[@]
     > "$run_dir/compile.log" 2>&1 || stop "iverilog failed on the logic bench, see $run_dir/compile.log"
 iverilog -g2012 -Wall -s logic_reset_tb -o "$run_dir/logic_reset_tb.vvp" "${reset_sources[@]}" \
     >> "$run_dir/compile.log" 2>&1 || stop "iverilog failed on the reset test, see $run_dir/compile.log"
+iverilog -g2012 -Wall -s rawl_cosim -o "$run_dir/rawl_cosim.vvp" rtl/rawl_cosim.sv "${design_sources[@]}" \
+    >> "$run_dir/compile.log" 2>&1 || stop "iverilog failed on the d_cosim image, see $run_dir/compile.log"
 
 # every check at tt, the reference runs at the other corners
 failures=0

@@ -2,45 +2,28 @@
 
 module logic_reset_tb;
 
-    localparam realtime PERIOD = 100ns;
+`define HARNESS_INPUTS_UNKNOWN
+`include "bench/harness.svh"
 
-    // every input unknown from power-up
-    logic clk;
-    logic rst_n;
-    logic start;
-    logic cmp;
+    logic [40:0] outputs;
 
-    logic [6:0] pua_on;
-    logic [6:0] pub_on;
-    logic [6:0] pdn_on;
-    logic       sense_pu;
-    logic       sense_pd;
-    logic       cmp_en;
-    logic [5:0] code_pu;
-    logic [5:0] code_pd;
-    logic       done;
-    logic       alarm;
+    assign outputs = {sat, busy, upd_req, alarm, done, code_pd, code_pu, cmp_en, sense_pd, sense_pu,
+                      pdn_on, pub_on, pua_on};
 
-    rawl_fsm fsm (.*);
-
-    logic [37:0] outputs;
-
-    assign outputs = {alarm, done, code_pd, code_pu, cmp_en, sense_pd, sense_pu, pdn_on, pub_on, pua_on};
+    // the comparator's answer is held unknown as well until it is driven
+    initial force cmp = 1'bx;
 
     initial begin
         int reset_unknowns;
 
         #(3 * PERIOD);
 
-        // reset asserted with the clock running, START and CMP still unknown
+        // reset asserted with the clock running, every other input still unknown
         rst_n = 1'b0;
-        clk = 1'b0;
-        fork
-            forever #(PERIOD / 2) clk = !clk;
-        join_none
+        #(PERIOD / 4) clk = 1'b0;
         repeat (2) @(negedge clk);
-        start = 1'b0;
-        cmp = 1'b0;
+        {start, track, short_start, interval, upd_ack} = '0;
+        force cmp = 1'b0;
         repeat (2) @(negedge clk);
 
         rst_n = 1'b1;

@@ -117,15 +117,17 @@ module rawl_fsm (
 
     assign short_edge = short_sync & ~short_last;
 
-    // grant seen low since the last window
-    // set at reset, so that a grant tied high allows one window
+    // grant seen low since UPD_REQ was last high
+    // Cleared while UPD_REQ is high, not only when a window starts, because a request withdrawn
+    // by TRACK or START leaves the controller's grant up for a while. Set at reset, so that a
+    // grant tied high allows one window.
     logic ack_seen_low;
     logic window_start;
 
     always_ff @(posedge track_clock or negedge reset_n)
         if (!reset_n)
             ack_seen_low <= 1'b1;
-        else if (window_start)
+        else if (upd_req)
             ack_seen_low <= 1'b0;
         else if (!ack_sync)
             ack_seen_low <= 1'b1;
