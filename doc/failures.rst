@@ -227,6 +227,18 @@ Testbench never held START
    ``strong`` is a SystemVerilog keyword, so Icarus rejected a function argument of that name.
    The argument was renamed.
 
+Window on a withdrawn request's grant
+   The record that UPD_ACK had been seen low was cleared only when a window started. A request
+   withdrawn by TRACK falling kept it, so a new request raised UPD_REQ at once, and with a
+   controller that took four or five cycles to lower UPD_ACK the window started on the withdrawn
+   request's grant, during traffic (logic bench, case ``withdrawn grant`` at tt, two failures).
+   The record is now cleared on every edge on which UPD_REQ is high, and the old rule is kept as
+   the mutant ``fsm_withdrawn_grant``.
+
+``cell`` as an instance name
+   The clock gate's instance of the kit's dlclkp cell was named ``cell``, a SystemVerilog
+   keyword, which Icarus accepted and the flow's slang front end refused. It is named ``icg``.
+
 Calibrate bench
 ---------------
 
