@@ -35,14 +35,16 @@ module rawl_model_analog (
         endcase
     endfunction
 
-    // parameters, valid once load_parameters has returned
+    // parameters, valid once every one has been given
     real ovdd;
     real gm_p, gu_p, gh_p;
     real gm_n, gu_n, gh_n;
     real r_wire_a, r_wire_b, r_wire_c;
     real vos;
     real td;
+    bit  given [PARAMETER_COUNT];
     bit  loaded = 1'b0;
+    int  revision = 0;
 
     // reference from ZQ to VSS
     real r_zq = 240.0;
@@ -51,6 +53,7 @@ module rawl_model_analog (
         if (!(ohm > 0.0))
             $fatal(1, "rawl_model: reference of %g ohm", ohm);
         r_zq = ohm;
+        revision++;
     endtask
 
     // every parameter exactly once, as "name value" lines; '#' starts a comment line
@@ -98,31 +101,44 @@ module rawl_model_analog (
             if (!seen[i])
                 $fatal(1, "rawl_model: %s gives no %s", path, parameter_name(i));
 
-        // wires may be zero and the offset takes either sign; the rest must be positive
-        for (int i = 0; i < PARAMETER_COUNT; i++) begin
-            name = parameter_name(i);
-            if (name == "vos_v")
-                continue;
-            if (name.substr(0, 5) == "r_wire") begin
-                if (!(values[i] >= 0.0))
-                    $fatal(1, "rawl_model: %s = %g in %s, must not be negative", name, values[i], path);
-            end else if (!(values[i] > 0.0))
-                $fatal(1, "rawl_model: %s = %g in %s, must be positive", name, values[i], path);
-        end
+        for (int i = 0; i < PARAMETER_COUNT; i++)
+            set_parameter(i, values[i], path);
+    endtask
 
-        ovdd = values[0];
-        gm_p = values[1];
-        gu_p = values[2];
-        gh_p = values[3];
-        gm_n = values[4];
-        gu_n = values[5];
-        gh_n = values[6];
-        r_wire_a = values[7];
-        r_wire_b = values[8];
-        r_wire_c = values[9];
-        vos = values[10];
-        td = values[11];
+    // one parameter during a run, as from a table against temperature
+    // wires may be zero and the offset takes either sign; the rest must be positive
+    task automatic set_parameter(input int index, input real value, input string source);
+        string name;
+
+        if (index < 0 || index >= PARAMETER_COUNT)
+            $fatal(1, "rawl_model: no parameter number %0d (from %s)", index, source);
+        name = parameter_name(index);
+        if (name.substr(0, 5) == "r_wire") begin
+            if (!(value >= 0.0))
+                $fatal(1, "rawl_model: %s = %g in %s, must not be negative", name, value, source);
+        end else if (name != "vos_v" && !(value > 0.0))
+            $fatal(1, "rawl_model: %s = %g in %s, must be positive", name, value, source);
+
+        case (index)
+            0: ovdd = value;
+            1: gm_p = value;
+            2: gu_p = value;
+            3: gh_p = value;
+            4: gm_n = value;
+            5: gu_n = value;
+            6: gh_n = value;
+            7: r_wire_a = value;
+            8: r_wire_b = value;
+            9: r_wire_c = value;
+            10: vos = value;
+            default: td = value;
+        endcase
+
+        given[index] = 1'b1;
         loaded = 1'b1;
+        for (int i = 0; i < PARAMETER_COUNT; i++)
+            loaded &= given[i];
+        revision++;
     endtask
 
     // replica conductance from its gate inputs, main device on on[6]
@@ -173,7 +189,8 @@ module rawl_model_analog (
     real v_npd;
     real vsen = 0.0;
 
-    always @* begin
+    // parameters and the reference may change during a run, so revision is in the list
+    always @(pua_on, pub_on, pdn_on, sense_pu, sense_pd, revision) begin
         v_zq = loaded ? zq_volts(pull_up_conductance(pua_on, 1'b0)) : 0.0;
         v_npd = loaded ? npd_volts(pull_up_conductance(pub_on, 1'b1),
                                    pull_down_conductance(pdn_on, 1'b0)) : 0.0;

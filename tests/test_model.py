@@ -11,14 +11,23 @@ sys.path.insert(0, str(ROOT / "bench"))
 import model  # noqa: E402
 
 
-@pytest.fixture(scope="module")
-def sweep_image(tmp_path_factory):
-    image = tmp_path_factory.mktemp("model") / "model_sweep.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), "-s", "model_sweep",
-                            *(str(ROOT / source) for source in model.MODEL_SOURCES)],
+def compile_bench(folder, sources, top):
+    image = folder / f"{top}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-I", str(ROOT), "-o", str(image), "-s", top,
+                            *(str(ROOT / source) for source in sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr
     return image
+
+
+@pytest.fixture(scope="module")
+def sweep_image(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("model"), model.MODEL_SOURCES, "model_sweep")
+
+
+@pytest.fixture(scope="module")
+def drift_image(tmp_path_factory):
+    return compile_bench(tmp_path_factory.mktemp("drift"), model.DRIFT_SOURCES, "model_drift")
 
 
 def sweep(image, parameters):
@@ -153,18 +162,32 @@ def test_read_runs_refuses_an_unfinished_or_short_sweep():
 
 
 def test_bench_refuses_to_run_without_its_environment(monkeypatch):
-    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert model.main([]) == 2
 
 
-def test_bench_refuses_a_missing_netlist(monkeypatch, tmp_path):
-    (tmp_path / "header.spice").write_text("* header\n")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+def corner_environment(monkeypatch, folder):
+    (folder / "header.spice").write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+
+
+def test_bench_refuses_a_missing_netlist(monkeypatch, tmp_path):
+    corner_environment(monkeypatch, tmp_path)
     assert model.main([]) == 1
+
+
+def test_bench_needs_the_corner_temperature(monkeypatch, tmp_path):
+    corner_environment(monkeypatch, tmp_path)
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.delenv("SIGNOFF_TEMP")
+    assert model.main([]) == 2
+    monkeypatch.setenv("SIGNOFF_TEMP", "warm")
+    assert model.main([]) == 2
 
 
 def test_bench_refuses_a_missing_state_machine_image(monkeypatch, tmp_path):
@@ -172,4 +195,248 @@ def test_bench_refuses_a_missing_state_machine_image(monkeypatch, tmp_path):
     (tmp_path / "header.spice").write_text("* header\n")
     (tmp_path / "cells.spice").write_text("* cells\n")
     with pytest.raises(model.BenchError, match="make rtl"):
-        model.run_deck("calibrate", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+        model.run_deck("calibrate", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 27.0)
+
+
+# parameter sets against temperature
+
+def test_deck_moves_the_temperature_after_the_header(tmp_path):
+    lines = model.deck_text("offset", tmp_path / "header.spice", tmp_path / "cells.spice", -20.0).splitlines()
+    assert lines[1] == f'.include "{tmp_path / "header.spice"}"'
+    assert lines[2] == ".temp -20"
+    assert [line for line in lines if line.startswith(".temp")] == [".temp -20"]
+    unmoved = model.deck_text("offset", tmp_path / "header.spice", tmp_path / "cells.spice")
+    assert ".temp" not in unmoved
+
+
+def test_temperature_label():
+    assert [model.temperature_label(celsius) for celsius in (-20.0, 27.0, 85.0, 0.5)] == ["m20c", "27c", "85c",
+                                                                                        "0.5c"]
+
+
+def test_check_temperature_reads_every_analysis():
+    log = (CASES / "model_ngspice_85c.log").read_text()
+    model.check_temperature(log, 85.0, "replica")
+    with pytest.raises(model.BenchError, match="85"):
+        model.check_temperature(log, -20.0, "replica")
+
+
+@pytest.mark.parametrize("case", ["model_ngspice_mixed.log", "model_ngspice_no_analysis.log"])
+def test_check_temperature_refuses(case):
+    with pytest.raises(model.BenchError):
+        model.check_temperature((CASES / case).read_text(), 85.0, "replica")
+
+
+def replica_output(r_main_p):
+    figures = REPLICA | {"r_main_p_ohm": r_main_p}
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
+
+
+def fake_decks(monkeypatch, garble=None):
+    """run_deck stood in by fixed figures whose main pull-up resistance is 400 ohm plus the temperature."""
+    calls = []
+
+    def run_deck(name, folder, header, netlist, celsius, moved=False):
+        calls.append((name, celsius, moved))
+        if name == "replica":
+            text = replica_output(400.0 + celsius)
+        else:
+            text = "offset_mv = -2.0\ndelay_ns = 1.5\n"
+        if garble and garble == (name, celsius):
+            text = text.replace("delay_ns = 1.5", "delay_ns = failed").replace("r_full_n_ohm = 250.0\n", "")
+        return text, folder
+
+    monkeypatch.setattr(model, "run_deck", run_deck)
+    return calls
+
+
+def test_temperature_sets_reuse_the_corner(monkeypatch, tmp_path):
+    calls = fake_decks(monkeypatch)
+    own = {"marker": 1.0}
+    sets = model.temperature_sets(tmp_path, None, None, 1.8, 27.0, own, WIRING, {})
+    assert calls == [("replica", -20.0, True), ("offset", -20.0, True), ("replica", 85.0, True),
+                     ("offset", 85.0, True)]
+    assert sets[27.0] is own
+    assert sets[-20.0]["gm_p_s"] == pytest.approx(1 / 380.0)
+    assert sets[85.0]["gm_p_s"] == pytest.approx(1 / 485.0)
+
+
+def test_temperature_sets_run_all_three_off_the_list(monkeypatch, tmp_path):
+    calls = fake_decks(monkeypatch)
+    sets = model.temperature_sets(tmp_path, None, None, 1.8, 125.0, {}, WIRING, {})
+    assert [call[1] for call in calls if call[0] == "replica"] == [-20.0, 27.0, 85.0]
+    assert sorted(sets) == [-20.0, 27.0, 85.0]
+
+
+@pytest.mark.parametrize("garble", [("replica", 85.0), ("offset", -20.0)])
+def test_temperature_sets_refuse_a_failed_run(monkeypatch, tmp_path, garble):
+    fake_decks(monkeypatch, garble)
+    with pytest.raises(model.BenchError):
+        model.temperature_sets(tmp_path, None, None, 1.8, 27.0, {}, WIRING, {})
+
+
+def sets_of(function):
+    return {celsius: {"linear": 2.0 + 0.01 * celsius, "curved": function(celsius)} for celsius in (85.0, -20.0, 27.0)}
+
+
+def test_interpolation_known_answers():
+    sets = sets_of(lambda celsius: 1.0 - 0.002 * celsius + 3e-5 * celsius ** 2)
+    at_50 = model.interpolate(sets, 50.0)
+    assert at_50["linear"] == pytest.approx(2.5, rel=1e-12)
+    assert at_50["curved"] == pytest.approx(1.0 - 0.1 + 0.075, rel=1e-12)
+    assert model.interpolate(sets, 0.0)["curved"] == pytest.approx(1.0, rel=1e-12)
+    for celsius in (-20.0, 27.0, 85.0):
+        assert model.interpolate(sets, celsius) == pytest.approx(sets[celsius], rel=1e-12)
+
+
+def test_interpolation_catches_a_swapped_pair_of_temperatures():
+    sets = sets_of(lambda celsius: 1.0 + 1e-4 * celsius ** 2)
+    swapped = {-20.0: sets[27.0], 27.0: sets[-20.0], 85.0: sets[85.0]}
+    assert model.interpolate(sets, 0.0)["curved"] == pytest.approx(1.0, rel=1e-12)
+    assert model.interpolate(swapped, 0.0)["curved"] != pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("change", ["two sets", "missing", "not a number", "outside"])
+def test_interpolation_refuses(change):
+    sets = sets_of(lambda celsius: 1.0)
+    celsius = 10.0
+    if change == "two sets":
+        del sets[27.0]
+    elif change == "missing":
+        del sets[85.0]["curved"]
+    elif change == "not a number":
+        sets[-20.0]["linear"] = float("nan")
+    else:
+        celsius = 90.0
+    with pytest.raises(model.BenchError):
+        model.interpolate(sets, celsius)
+
+
+def test_drift_temperatures():
+    temperatures = model.drift_temperatures()
+    assert len(temperatures) == 421
+    assert temperatures[0] == -20.0 and temperatures[210] == 85.0 and temperatures[-1] == -20.0
+    assert {round(abs(b - a), 9) for a, b in zip(temperatures, temperatures[1:])} == {0.5}
+    assert temperatures[:211] == sorted(temperatures[:211])
+    with pytest.raises(model.BenchError):
+        model.drift_temperatures(-20.0, 85.0, 0.4)
+
+
+def known_parameters(**change):
+    parameters = {}
+    for line in (CASES / "model_known.txt").read_text().splitlines():
+        if not line.startswith("#"):
+            name, value = line.split()
+            parameters[name] = float(value)
+    return parameters | change
+
+
+# drift record
+
+def test_drift_record_known_answers(drift_image):
+    run = subprocess.run(["vvp", "-n", str(drift_image), f"+table={CASES / 'model_drift_known.txt'}"],
+                         capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    full, records = model.read_drift(run.stdout, [0.0, 1.0, 2.0, 3.0])
+    assert (full["code_pu"], full["code_pd"]) == (16, 43)
+    assert [(record["code_pu"], record["code_pd"]) for record in records] == [(16, 43), (17, 43), (18, 42), (19, 43)]
+    assert [record["full_pu"] for record in records] == [16, 17, 19, 19]
+    assert [record["search_pd"] for record in records] == [43, 43, 41, 43]
+    assert model.drift_figures(full, records) == {"tracking_pu_error_lsb": 1, "tracking_pd_error_lsb": 1,
+                                                  "tracking_updates": 3, "tracking_short_cals": 4,
+                                                  "tracking_alarms": 0}
+
+
+def test_drift_table_runs_in_the_bench(drift_image, tmp_path):
+    # gm_p_s falls by 0.1 mS (one step) from -20 to 27 C, linearly: 2.45 mS at 3.5 C gives code 17
+    sets = {celsius: known_parameters(gm_p_s=2.5e-3 - 0.1e-3 * (celsius + 20.0) / 47.0)
+            for celsius in (-20.0, 27.0, 85.0)}
+    temperatures = [-20.0, 3.5, 27.0, 85.0, 27.0]
+    table = tmp_path / "table.txt"
+    model.write_drift_table(table, sets, temperatures, "test")
+    run = subprocess.run(["vvp", "-n", str(drift_image), f"+table={table}"], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    full, records = model.read_drift(run.stdout, temperatures)
+    assert [record["full_pu"] for record in records] == [16, 17, 17, 18, 17]
+    assert [record["code_pu"] for record in records] == [16, 17, 17, 18, 17]
+    model.write_drift_record(tmp_path / "record.csv", records)
+    rows = (tmp_path / "record.csv").read_text().splitlines()
+    assert rows[0] == "step,temperature_c,code_pu,code_pd,full_pu,full_pd,search_pd,alarm"
+    assert rows[2].startswith("2,3.5,17,")
+    assert len(rows) == 6
+
+
+@pytest.mark.parametrize("case", ["model_drift_garbled.txt", "model_drift_short_row.txt", "model_drift_columns.txt",
+                                  "model_drift_negative.txt", "model_drift_empty.txt", "no_such_table.txt"])
+def test_drift_record_refuses_a_bad_table(drift_image, case):
+    run = subprocess.run(["vvp", "-n", str(drift_image), f"+table={CASES / case}"], capture_output=True, text=True,
+                         timeout=120)
+    assert run.returncode != 0
+    assert "model_drift finished" not in run.stdout
+    assert "model_drift:" in run.stdout + run.stderr or "rawl_model:" in run.stdout + run.stderr
+
+
+KNOWN_TEMPERATURES = [0.0, 1.0, 2.0, 3.0]
+
+
+def test_read_drift_known():
+    full, records = model.read_drift((CASES / "model_drift_known.log").read_text(), KNOWN_TEMPERATURES)
+    assert full == {"code_pu": 16, "code_pd": 43, "alarm": 0}
+    assert records[2] == {"step": 3, "temperature_c": 2.0, "code_pu": 18, "code_pd": 42, "full_pu": 19,
+                          "full_pd": 43, "search_pd": 41, "alarm": 0}
+
+
+@pytest.mark.parametrize("change", ["unfinished", "garbled", "step missing", "wrong temperature", "no full",
+                                    "full alarm", "code 64", "too few"])
+def test_read_drift_refuses(change):
+    text = (CASES / "model_drift_known.log").read_text()
+    temperatures = KNOWN_TEMPERATURES
+    edited = {"unfinished": lambda: text.replace("model_drift finished\n", ""),
+              "garbled": lambda: text.replace("step=3 temperature_c=2.000 code_pu=18", "step=3 temperature_c=2.000 code_pu=1x"),
+              "step missing": lambda: "".join(line for line in text.splitlines(True) if "step=2 " not in line),
+              "wrong temperature": lambda: text.replace("temperature_c=3.000", "temperature_c=30.000"),
+              "no full": lambda: "".join(line for line in text.splitlines(True) if not line.startswith("full")),
+              "full alarm": lambda: text.replace("alarm=0 edges=37", "alarm=1 edges=37"),
+              "code 64": lambda: text.replace("full_pu=17", "full_pu=64"),
+              "too few": lambda: text}[change]()
+    if change == "too few":
+        temperatures = KNOWN_TEMPERATURES + [4.0]
+    else:
+        assert edited != text
+    with pytest.raises(model.BenchError):
+        model.read_drift(edited, temperatures)
+
+
+def record(step, code_pu, code_pd, full_pu, search_pd, alarm=0, full_pd=None):
+    return {"step": step, "temperature_c": float(step), "code_pu": code_pu, "code_pd": code_pd, "full_pu": full_pu,
+            "full_pd": search_pd if full_pd is None else full_pd, "search_pd": search_pd, "alarm": alarm}
+
+
+FULL = {"code_pu": 20, "code_pd": 30, "alarm": 0}
+
+
+@pytest.mark.parametrize("first, second", [((22, 30), (20, 31)), ((20, 31), (22, 30))])
+def test_drift_figures_take_the_largest_distance_in_either_order(first, second):
+    records = [record(1, 20, 30, *first), record(2, 20, 30, *second)]
+    figures = model.drift_figures(FULL, records)
+    assert figures["tracking_pu_error_lsb"] == 2
+    assert figures["tracking_pd_error_lsb"] == 1
+    # the tracked codes sit below the targets in one case and above in the other
+    flipped = model.drift_figures(FULL, [record(1, 22, 31, 20, 30), record(2, 19, 30, 20, 30)])
+    assert flipped["tracking_pu_error_lsb"] == 2 and flipped["tracking_pd_error_lsb"] == 1
+
+
+def test_drift_figures_judge_the_pull_down_against_b_at_the_tracked_code():
+    # a full calibration's pull-down two steps off while the B search agrees
+    figures = model.drift_figures(FULL, [record(1, 21, 32, 21, 32, full_pd=34)])
+    assert figures["tracking_pd_error_lsb"] == 0
+
+
+def test_drift_figures_count_updates_and_alarms():
+    records = [record(1, 20, 30, 20, 30), record(2, 21, 30, 21, 30), record(3, 21, 31, 21, 31),
+               record(4, 21, 31, 21, 31, alarm=1), record(5, 20, 31, 20, 31)]
+    figures = model.drift_figures(FULL, records)
+    assert figures["tracking_updates"] == 3
+    assert figures["tracking_short_cals"] == 5
+    assert figures["tracking_alarms"] == 1
