@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Datasheet plots of RAWL from the run folders of signoff sim: replica resistance against code,
-the real-number model's calibrated driver error, and the comparator's offset samples."""
+the real-number model's calibrated driver error and drift record, and the comparator's offset samples."""
 import argparse
 import csv
 import io
@@ -30,6 +30,8 @@ REPLICA_FILE = "replica_codes.txt"
 REPLICA_HEADER = ["code", "r_p_ohm", "r_n_ohm"]
 PARAMETER_FILE = "model_parameters.txt"
 MODEL_LOG = "model.log"
+DRIFT_FILE = "model_drift.csv"
+DRIFT_HEADER = ["step", "temperature_c", "code_pu", "code_pd", "full_pu", "full_pd", "search_pd", "alarm"]
 OFFSET = re.compile(r"^offset_mv\s*=\s*(\S+)\s*$")
 SAMPLE_FOLDER = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<vdd>[0-9.]+)_sample_(?P<seed>\d+)$")
 
@@ -135,6 +137,25 @@ def driver_errors(parameters, runs):
     return errors, alarms
 
 
+def read_drift(path):
+    """{column: [values]} of the model's drift record, one entry a short calibration in step order."""
+    lines = [line.split(",") for line in read_text(path).splitlines() if line.strip()]
+    if not lines or lines[0] != DRIFT_HEADER:
+        raise InputError(f"{path}: the first line is not '{','.join(DRIFT_HEADER)}'")
+    if len(lines) < 2:
+        raise InputError(f"{path} holds no short calibration")
+    columns = {name: [] for name in DRIFT_HEADER}
+    for number_, fields in enumerate(lines[1:], 2):
+        where = f"{path} line {number_}"
+        if len(fields) != len(DRIFT_HEADER):
+            raise InputError(f"{where}: {len(fields)} fields, not {len(DRIFT_HEADER)}")
+        for name, field in zip(DRIFT_HEADER, fields):
+            columns[name].append(number(field, where))
+        if columns["step"][-1] != len(columns["step"]):
+            raise InputError(f"{where}: step {columns['step'][-1]:g} out of order")
+    return columns
+
+
 def read_offset(path):
     """The offset in mV printed in one run's log."""
     values = [match[1] for match in map(OFFSET.match, read_text(path).splitlines()) if match]
@@ -191,6 +212,7 @@ def read_inputs(replica, model, offset, samples):
         "replica_netlist": netlist_of(replica),
         "model": {corner: driver_errors(read_parameters(corner_folder["model"] / corner / PARAMETER_FILE),
                                         read_sweep(corner_folder["model"] / corner / MODEL_LOG)) for corner in CORNERS},
+        "drift": {corner: read_drift(corner_folder["model"] / corner / DRIFT_FILE) for corner in CORNERS},
         "offset": offset_samples(offset, samples),
         "offset_netlist": netlist_of(offset),
     }
@@ -259,6 +281,25 @@ def plot_model_error(errors, path):
     save(pyplot, figure, path)
 
 
+def plot_drift(records, path):
+    pyplot, figure, panels = new_figure(2)
+    for axes, tracked, reference, title in zip(panels, ("code_pu", "code_pd"), ("full_pu", "search_pd"),
+                                               ("pull-up against a full calibration",
+                                                "pull-down against a search against B")):
+        for corner in CORNERS:
+            record = records[corner]
+            axes.plot(record["step"], record[tracked], color=COLOURS[corner], linewidth=1, label=f"tracked {corner}")
+            axes.plot(record["step"], record[reference], color=COLOURS[corner], linewidth=0, marker=".",
+                      markersize=1.5)
+        axes.set_xlabel("short calibration, -20 to 85 C and back")
+        axes.set_title(title, fontsize=8)
+        axes.grid(True, color="0.9")
+    panels[0].set_ylabel("code")
+    panels[0].legend(fontsize=7)
+    figure.suptitle("Tracked codes (lines) and their references (dots), from the model's drift record", fontsize=9)
+    save(pyplot, figure, path)
+
+
 def plot_offset(samples, netlist, path):
     pyplot, figure, axes = new_figure()
     for vdd, colour, marker in zip(OFFSET_SUPPLIES, ("tab:blue", "tab:red"), ("o", "x")):
@@ -308,8 +349,9 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     plot_replica(inputs["replica"], inputs["replica_netlist"], out / "replica_resistance.png")
     plot_model_error(inputs["model"], out / "model_error.png")
+    plot_drift(inputs["drift"], out / "model_drift.png")
     plot_offset(inputs["offset"], inputs["offset_netlist"], out / "offset_samples.png")
-    for name in ("replica_resistance.png", "model_error.png", "offset_samples.png"):
+    for name in ("replica_resistance.png", "model_error.png", "model_drift.png", "offset_samples.png"):
         print(f"plots: wrote {out / name} ({(out / name).stat().st_size} bytes)")
     return 0
 

@@ -94,6 +94,10 @@ def test_offset_count_checked():
     (plots.read_replica_codes, "plots_replica_garbled.txt"),
     (plots.read_replica_codes, "plots_model.log"),
     (plots.read_replica_codes, "no_such_file.txt"),
+    (plots.read_drift, "plots_model_drift_garbled.csv"),
+    (plots.read_drift, "plots_model_drift_order.csv"),
+    (plots.read_drift, "plots_model.log"),
+    (plots.read_drift, "no_such_file.csv"),
     (plots.read_offset, "plots_offset_failed.log"),
     (plots.read_offset, "plots_offset_twice.log"),
     (plots.read_offset, "no_such_file.log"),
@@ -101,6 +105,16 @@ def test_offset_count_checked():
 def test_bad_input_fails(reader, case):
     with pytest.raises(plots.InputError):
         reader(CASES / case)
+
+
+def test_drift_record_known():
+    record = plots.read_drift(CASES / "plots_model_drift.csv")
+    assert record["step"] == [1, 2, 3]
+    assert record["temperature_c"] == [-20.0, -19.5, -19.0]
+    assert record["code_pu"] == [50, 50, 49]
+    assert record["full_pu"] == [50, 50, 50]
+    assert record["search_pd"] == [27, 27, 27]
+    assert record["full_pd"] == [27, 28, 26]
 
 
 def test_netlist_mixed_fails(tmp_path):
@@ -120,6 +134,7 @@ def run_folders(tmp_path, model_log="plots_model.log"):
         (model / "spec" / "model" / corner).mkdir(parents=True)
         shutil.copy(CASES / "plots_model_parameters.txt", model / "spec" / "model" / corner / "model_parameters.txt")
         shutil.copy(CASES / model_log, model / "spec" / "model" / corner / "model.log")
+        shutil.copy(CASES / "plots_model_drift.csv", model / "spec" / "model" / corner / "model_drift.csv")
     shutil.copy(CASES / "plots_values_schematic.csv", replica / "spec" / "values.csv")
     return ["--replica", str(replica), "--model", str(model), "--offset", str(CASES / "plots_offset"),
             "--samples", "3", "--out", str(tmp_path / "doc")]
@@ -128,7 +143,7 @@ def run_folders(tmp_path, model_log="plots_model.log"):
 def test_main_draws(tmp_path):
     from PIL import Image
     assert plots.main(run_folders(tmp_path)) == 0
-    for name in ("replica_resistance.png", "model_error.png", "offset_samples.png"):
+    for name in ("replica_resistance.png", "model_error.png", "model_drift.png", "offset_samples.png"):
         path = tmp_path / "doc" / name
         assert Image.open(path).size == (640, 400)
         assert path.stat().st_size < 100_000
