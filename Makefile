@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load ron plots flow signoff test check clean
+.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load ron plots track-plot flow signoff test check clean
 
 all: rtl
 
@@ -141,6 +141,12 @@ plots: rtl layout
 	$(SIGNOFF) sim signoff/core.toml replica --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS)) --samples 0 -j 2 --out build/plots/replica
 	$(SIGNOFF) sim signoff/core.toml offset --corner tt --samples 30 -j 2 --out build/plots/offset
 	$(PYTHON) doc/plots.py --replica build/plots/replica --model build/model_parameters --offset build/plots/offset --out doc
+
+# timing diagram of one short calibration in doc/, from the track bench at tt
+track-plot: rtl layout
+	$(SIGNOFF) sim $(CONFIG) track --corner tt --samples 0 --out build/track_plot
+	$(PYTHON) doc/track_timing.py build/track_plot --corner tt --out doc/track_timing.png \
+	  --source "make track-plot from commit $$(git rev-parse --short HEAD)$$([ -z "$$(git status --porcelain -- spice bench rtl signoff doc/track_timing.py)" ] || echo ' with uncommitted changes')"
 
 # the state machine through the stock OpenROAD flow, with the routed block's plot in doc/
 flow:

@@ -197,8 +197,8 @@ Review of the layout, model, logic-bench and flow sections of the plan
      - The bench's expectation scans all 64 codes with the model's own decisions, the
        pull-down against V_npd with B at the expected pull-up code and h = 1.
      - logic bench (logic_failures) at tt, with its reference runs repeated at the other three
-       corners' parameters; ``tests/test_logic.py`` runs it on the design and on eight
-       state-machine mutants, each caught
+       corners' parameters; ``tests/test_logic.py`` runs it on the design and on fifteen
+       state-machine mutants, each caught, and the reset test on one more
    * - 11
      - serious
      - A slip in a replica or the comparator moves the model's parameters and the transistors
@@ -327,3 +327,84 @@ numbers and are listed here with the layout that answers them.
        in the datasheet.
      - ``[[fault]]`` entries of ``signoff/rawl.toml``; lvs in ``signoff/core.toml``
 
+
+Review of the tracking mode
+---------------------------
+
+The plan's background tracking mode and the drawn replicas were reviewed together, by working
+cases through the plan, rtl/rawl_fsm.sv and the replica netlists. Finding 21 concerns the
+replica layout and is answered in the review of the signed-off macro above. Finding 26 is
+answered there too.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - serious
+     - A window started on the level of a two-flop-synchronised UPD_ACK sees a stale grant for
+       two edges after the controller drops UPD_ACK, so back-to-back requests calibrate during
+       traffic. A window started on UPD_ACK's edge misses a low pulse shorter than a period
+       and hangs with UPD_REQ high.
+     - Four-phase handshake: UPD_REQ rises only once the synchronised UPD_ACK has been seen low
+       since UPD_REQ was last high, and a window needs both high. Building it showed that a
+       request withdrawn by TRACK must also clear that record (``doc/failures.rst``).
+     - logic bench, with a controller that grants after 0 to 3 cycles, releases after 0 to
+       5, and gives UPD_ACK low pulses of 40 ns; mutants ``fsm_stale_grant`` and
+       ``fsm_withdrawn_grant``, each caught (``tests/test_logic.py``)
+   * - 19
+     - serious
+     - From a held code 63 the trial c + 1 wraps to 000000, reads not too strong and moves the
+       code from 63 to 0.
+     - Codes stay in 0 to 62. From a held 62, code 63 not too strong raises ALARM and keeps the
+       codes; from a held 0, code 0 too strong does the same. SAT is high at 0 or 62.
+     - logic bench cases at held codes 0, 1, 61 and 62 of each search, and a reference drifted
+       to each end; mutants ``fsm_track_wrap``, ``fsm_track_two_steps`` and
+       ``fsm_sat_stuck_low``, each caught
+   * - 20
+     - serious
+     - The 16-edge budget counted the grant's synchroniser as 2 edges where START's takes 3,
+       so a wake of 4 gave 17.
+     - Wake of 2 edges, 15 in all: 3 for the synchroniser and window start, 2 wake, 8 for the
+       comparisons, 1 release and 1 end.
+     - TRACK_EDGES_PLACEHOLDER
+   * - 22
+     - serious
+     - A drift-record row of "within 1 LSB of a full calibration at every instant" fails at
+       ss_hot, where one pull-up step moves the pull-down target by about 1.24 steps.
+     - The drift record is judged as each short calibration ends, the pull-up against a full
+       calibration and the pull-down against a search against copy B at the tracked pull-up
+       code.
+     - model bench, rows model_tracking_pull_up, model_tracking_pull_down and
+       model_tracking_alarms at every corner of ``signoff/rawl.toml`` and at the crossing of
+       ``signoff/crossing.toml``; 421 short calibrations over -20 to 85 C and back, with
+       parameters from replica and offset runs at -20, 27 and 85 C
+   * - 23
+     - moderate
+     - "START during a window runs a full calibration" contradicted "a START edge during a
+       calibration is ignored", and a dropped edge left DONE high from the previous run.
+     - A START edge during a window or while UPD_REQ waits clears DONE at once and is latched;
+       the full calibration runs after the window, or at once while UPD_REQ waits. During a
+       full calibration START is still ignored.
+     - logic bench, START at every edge from the grant to one edge past the window, and during
+       the following full calibration
+   * - 24
+     - moderate
+     - A +5% reference step needs about four pull-down moves at ss_hot and a transient 3.5
+       times as long as the calibrate deck's.
+     - A step of +2.5%.
+     - TRACK_STEP_PLACEHOLDER
+   * - 25
+     - moderate
+     - A plain 19-bit interval counter at 10 MHz draws about 4.3 uA.
+     - The counter's four low bits run on the tracking clock and its 15 upper bits on a second
+       kit clock gate opened by the low bits' carry.
+     - flow bench's power runs (``flow/sta.tcl``): 3.40 uA with TRACK low and 7.16 uA with
+       TRACK high between short calibrations, run on commit 91865fe. The plan's estimate of
+       under 4 uA with TRACK high is not met, because it left out the SHORT_START and UPD_ACK
+       synchronisers and the tracking clock's own buffers (datasheet, State machine)
