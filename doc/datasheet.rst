@@ -27,9 +27,12 @@ and on in B and in the drivers, so the driver lands within half a step of 240 oh
              |                        |                                    |
              +------ sense gates -----+---- vsen ----> comparator <--------+
                                                             | cmp
-         CLK, RST_N, START ---> rawl_fsm (SAR, 2 cycles a bit) <--+
+         CLK, RST_N, START,                                 |
+         TRACK, SHORT_START,  ---> rawl_fsm (SAR, 2 cycles a bit,
+         INTERVAL, UPD_ACK          one-step tracking) <----+
                                   | replica enables, sense selects, cmp_en
-                                  +--> CODE_PU[5:0], CODE_PD[5:0], DONE, ALARM
+                                  +--> CODE_PU[5:0], CODE_PD[5:0], DONE, ALARM,
+                                       UPD_REQ, BUSY, SAT
 
 Pins
 ----
@@ -56,17 +59,42 @@ Pins
        and ALARM low
    * - START
      - in
-     - a synchronised rising edge begins one calibration and clears DONE and ALARM
+     - a synchronised rising edge begins one full calibration and clears DONE and ALARM
+   * - TRACK
+     - in
+     - high enables background tracking after a full calibration without ALARM
+   * - SHORT_START
+     - in
+     - a synchronised rising edge requests one short calibration while TRACK is high
+   * - INTERVAL[3:0]
+     - in
+     - short calibrations are requested every 2^(10 + INTERVAL) CLK cycles while TRACK is high
+       (0 to 9, larger values act as 9); change only while TRACK is low
+   * - UPD_ACK
+     - in
+     - the controller's grant, synchronised by two flip-flops
    * - CODE_PU[5:0], CODE_PD[5:0]
      - out
-     - driver codes, all bits changed together on the rising CLK edge that raises DONE
+     - driver codes, all bits changed together on the rising CLK edge that raises DONE or ends
+       an update window
    * - DONE
      - out
-     - rises at the end of every calibration, with ALARM valid on the same edge
+     - rises at the end of every full calibration, with ALARM valid on the same edge, and stays
+       high through short calibrations
    * - ALARM
      - out
-     - a search ended at code 0 still too strong or at code 63 still too weak; both codes keep
-       their previous values
+     - a search ended at code 0 still too strong or at code 63 still too weak, or a short
+       calibration found no valid code left (code 0 too strong, or code 63 not too strong from
+       a held 62); both codes keep their previous values
+   * - UPD_REQ
+     - out
+     - requests an update window for a short calibration
+   * - BUSY
+     - out
+     - high while a full or short calibration runs
+   * - SAT
+     - out
+     - high while a held code is 0 or 62, so that one code has no step left in one direction
 
 Operation and timing
 --------------------
@@ -111,6 +139,200 @@ The logic bench checks each of these cases (``bench/logic_tb.sv``).
 The codes change on exactly one clock edge, so the drivers never see a half-updated code such as
 000000 during the 011111 to 100000 step. After DONE the analog blocks are off and the state
 machine's clock is gated.
+
+Background tracking
+-------------------
+
+Between full calibrations the codes can follow temperature and supply in short calibrations,
+each of which moves every code by at most one step inside a window that the memory controller
+grants. Tracking runs while TRACK is high and the last full calibration ended without ALARM.
+A request is raised every 2^(10 + INTERVAL) CLK cycles (102 us to 52 ms at 10 MHz) or at once by
+a rising edge on SHORT_START, as for a DDR short ZQ calibration command. A request that comes
+while a calibration runs or while UPD_REQ waits is merged with it.
+
+The update uses a four-phase handshake with the controller:
+
+#. RAWL raises UPD_REQ, but only once it has seen UPD_ACK low since the last window.
+#. The controller raises UPD_ACK when the interface idles and keeps the interface idle until
+   UPD_REQ falls.
+#. The window starts when UPD_REQ and the synchronised UPD_ACK are both high. The short
+   calibration runs inside it, so that its comparisons see a quiet OVDD, which the interface
+   drivers share.
+#. Both codes change on the edge that ends the window, and UPD_REQ falls on the same edge.
+   The controller then lowers UPD_ACK.
+
+UPD_ACK high while UPD_REQ is low starts nothing. With UPD_ACK tied high one window is granted
+after reset and no further one, since the grant is never seen low again. With UPD_ACK never
+raised, UPD_REQ stays high, no short calibration runs and a START still runs a full calibration.
+
+A short calibration compares replica A one step above the held pull-up code c. If code c + 1
+is not too strong the code moves up; otherwise A is compared at c, and the code moves down if c
+is too strong and stays otherwise. Copy B, set to the new pull-up code, is then compared against
+replica C in the same way for the pull-down code. The codes stay inside the full calibration's
+valid set, 0 to 62. From a held 62, code 63 found not too strong raises ALARM, and from a held 0,
+code 0 found too strong raises ALARM; both codes are then kept, and tracking goes on. SAT is high
+while either held code is 0 or 62.
+
+.. list-table:: Short calibration, counted from the first CLK edge after UPD_ACK rises
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Phase
+     - Edges
+     - Activity
+   * - UPD_ACK synchroniser and window start
+     - 3
+     - BUSY and cmp_en rise on the third edge
+   * - Wake
+     - 2
+     - ladder and comparator bias settle
+   * - Pull-up comparisons at c + 1 and, if needed, c
+     - 2 or 4
+     - replica A on ZQ
+   * - Release
+     - 1
+     - no replica on
+   * - Pull-down comparisons at c + 1 and, if needed, c
+     - 2 or 4
+     - copy B against replica C on npd
+   * - End
+     - 1
+     - codes updated, UPD_REQ and BUSY fall
+
+A window therefore lasts 11 to 15 edges, or at most 1.5 us at 10 MHz. A START edge during a
+window, or while UPD_REQ waits, clears DONE at once. During a window the window finishes and the
+full calibration starts on its last edge; while UPD_REQ waits the full calibration starts at once
+and UPD_REQ falls. A START edge during a full calibration is still ignored. TRACK falling during a
+window lets the window finish, and TRACK falling while UPD_REQ waits withdraws the request.
+
+.. list-table:: Request interval
+   :header-rows: 1
+   :widths: 25 35 40
+
+   * - INTERVAL
+     - CLK cycles
+     - At 10 MHz
+   * - 0
+     - 1024
+     - 102 us
+   * - 1 to 8
+     - 2^(10 + INTERVAL)
+     - 205 us to 26.2 ms, doubling
+   * - 9 to 15
+     - 524288
+     - 52.4 ms
+
+.. figure:: track_timing.png
+
+   The first short calibration after a reference step, on transistors at tt with the five
+   drawn cells extracted (``make track-plot``, at commit 51cb472). The host's UPD_ACK follows
+   UPD_REQ half a cycle later. Both codes step down on the edge on which UPD_REQ falls.
+
+The track bench (``bench/track.sp``) runs the whole macro on transistors with the five drawn
+cells extracted. It makes a full calibration at 240 ohm, then opens a board switch that adds
+6 ohm to the reference (+2.5%), runs four short calibrations back to back through SHORT_START,
+each in its granted window, and ends with a full calibration at 246 ohm. The figures below come
+from ``signoff sim signoff/rawl.toml track`` at commit 9b4765f, at the four corners. Energy is
+the OVDD energy of the macro from the window's start to its end.
+
+.. list-table:: Short calibrations after a +2.5% step (transistors)
+   :header-rows: 1
+   :widths: 12 16 16 16 14 10 16
+
+   * - Corner
+     - Codes at 240 ohm
+     - Tracked codes
+     - Full calibration at 246 ohm
+     - Windows to settle
+     - Edges
+     - Energy a window
+   * - tt
+     - 18, 20
+     - 17, 19
+     - 17, 19
+     - 2
+     - 15
+     - 5.59 nJ
+   * - ss_hot
+     - 34, 49
+     - 32, 46
+     - 32, 46
+     - 4
+     - 15
+     - 4.52 nJ
+   * - ff_cold
+     - 7, 5
+     - 6, 4
+     - 6, 4
+     - 2
+     - 15
+     - 6.88 nJ
+   * - ss_cold
+     - 50, 27
+     - 49, 26
+     - 49, 26
+     - 2
+     - 15
+     - 4.48 nJ
+
+Windows to settle count the short calibrations up to the first that changes neither code. The
+tracked codes equal the full calibration's at every corner (the project's row allows 1 LSB), and
+the longest window takes 15 edges (the row allows 16). At ss_hot one pull-up step moves the
+pull-down target by about 1.24 steps, so the pull-down needs three moves after the step. The
+sense residue at the deciding strobes of the short calibrations stays under 3.4 uV. During a
+window the macro draws 0.09 mA in the wake cycles and about 3.4 mA in each comparison (one
+480 ohm path), read from the ss_cold waveforms of the same bench.
+
+Tracking over temperature is too long a record for transistors. The model bench sweeps the
+temperature from -20 C to 85 C and back in 0.5 C steps at each corner's process and supply, with
+the model's parameters interpolated quadratically between replica and offset runs at -20, 27 and
+85 C, and runs one short calibration at each step on the state machine's own 1024-cycle
+interval. Each is judged as its window ends, the pull-up against a full calibration's code and
+the pull-down against a search against copy B at the tracked pull-up code. From ``make
+model-parameters`` at commit 51cb472, over 421 short calibrations at each corner:
+
+.. list-table:: Drift record (model)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Pull-up error
+     - Pull-down error
+     - Updates
+     - ALARM
+   * - tt
+     - 0 LSB
+     - 1 LSB
+     - 56
+     - 0
+   * - ss_hot
+     - 0 LSB
+     - 0 LSB
+     - 90
+     - 0
+   * - ff_cold
+     - 0 LSB
+     - 1 LSB
+     - 36
+     - 0
+   * - ss_cold
+     - 0 LSB
+     - 0 LSB
+     - 90
+     - 0
+
+ss_hot and ss_cold share their process and supply, so their records are the same, as are those
+of ff_cold and the fast, hot, high-supply crossing, which ``signoff/crossing.toml`` also runs.
+
+.. figure:: model_drift.png
+
+   The drift record of each corner (``make plots``).
+
+Between windows the analog blocks are off. With TRACK high the state machine draws 7.16 uA and
+with TRACK low 3.40 uA (State machine, below). The analog blocks draw 0.005 uA to 0.034 uA after
+a full calibration (idd_idle_ua of the calibrate bench, ``make ron`` at commit 9b4765f), and
+10 nA to 58 nA, highest at ss_hot, averaged over the 400 ns before each grant in the waveforms
+of the track run above, clock feedthrough included.
 
 Operating range
 ---------------
@@ -422,6 +644,72 @@ calibrated (``make mismatch-ff-cold`` at 6246b9e, ``doc/runs/mismatch_ff_cold.tx
    Replica resistance at OVDD/2 against code at the four corners, half finger on (replica bench,
    extracted cells, ``make plots`` at commit 8e2fdfd).
 
+The drivers' resistance against output voltage was read from one pull-up and one pull-down unit
+at each corner's calibrated codes, with the half finger on and the output forced to 0.2, 0.5
+and 0.8 OVDD (``bench/ron.sp``, ``make ron`` at commit 9b4765f, ``doc/runs/ron.txt``). The
+pull-up is (OVDD - VOUT)/I and the pull-down VOUT/I, both divided by 240 ohm. The window of the
+DDR3 SDRAM standard's output driver DC characteristics (there normalised to RZQ/7) is shown
+beside them for comparison only, since no row of RAWL is set against it.
+
+.. list-table:: Driver resistance over 240 ohm (T, extracted cells)
+   :header-rows: 1
+   :widths: 16 12 12 12 12 12 12 12
+
+   * - Corner
+     - Codes
+     - Pull-up 0.2
+     - Pull-up 0.5
+     - Pull-up 0.8
+     - Pull-down 0.2
+     - Pull-down 0.5
+     - Pull-down 0.8
+   * - tt
+     - 18, 20
+     - 1.368
+     - 0.997
+     - 0.713
+     - 0.661
+     - 0.998
+     - 1.500
+   * - ss_hot
+     - 34, 49
+     - 1.383
+     - 0.994
+     - 0.697
+     - 0.662
+     - 0.988
+     - 1.472
+   * - ff_cold
+     - 7, 5
+     - 1.331
+     - 0.989
+     - 0.729
+     - 0.634
+     - 0.981
+     - 1.493
+   * - ss_cold
+     - 50, 27
+     - 1.410
+     - 1.006
+     - 0.632
+     - 0.623
+     - 1.002
+     - 1.517
+   * - DDR3 window
+     -
+     - 0.9 to 1.4
+     - 0.9 to 1.1
+     - 0.6 to 1.1
+     - 0.6 to 1.1
+     - 0.9 to 1.1
+     - 0.9 to 1.4
+
+At 0.5 OVDD, where RAWL calibrates, every figure lies inside the window. The pull-down at
+0.8 OVDD is 1.47 to 1.52, above the window's 1.4 at every corner, and the pull-up at 0.2 OVDD
+reaches 1.41 at ss_cold, just above it. Both ends are set by the bare transistor legs, whose
+resistance rises as they leave the linear region. A driver that must meet the DDR3 window needs
+a linearising series resistor in each leg, which the replicas would then carry too.
+
 Model
 -----
 
@@ -509,13 +797,40 @@ not estimated.
 State machine
 -------------
 
-The state machine is ``rtl/rawl_fsm.sv``. Its routed block for sky130_fd_sc_hd
-(the flow bench, ``flow/run.sh``, the stock OpenROAD flow, in the CI run of 0ed436e) has 374 cells, 75 of them taps, in a core of
-5886 um^2 and a die of 6675 um^2. The clock gate is the kit's sky130_fd_sc_hd__dlclkp cell, timed
-as a gate. With the gate's enable held at 0 and static inputs, the block draws 2.08 uA at the
-typical Liberty (tt_025C_1v80, 10 MHz): 1.12 uA in the five free-running synchroniser flip-flops,
-0.14 uA in the gate and 0.82 uA in three clock buffers. During a calibration it draws 41 uA at the
-flow's default activity.
+The state machine is ``rtl/rawl_fsm.sv`` with its clock gates in ``rtl/rawl_clock_gate.sv``.
+Its routed block for sky130_fd_sc_hd (the flow bench, ``flow/run.sh``, the stock OpenROAD flow,
+run on commit 91865fe) has 746 cells in a core of 11962 um^2 and a die of 13134 um^2. The worst
+slack with a 5% derate is 1.049 ns at the slow corner and 0.301 ns (hold) at the fast corner,
+with no routing DRC error, unrouted net or antenna violation. Three clock gates, each the kit's
+sky130_fd_sc_hd__dlclkp cell timed as a gate, run the sequence while a calibration runs, the
+tracking logic while TRACK is high, and the interval counter's 15 upper bits once every 16
+cycles.
+
+.. list-table:: State machine current at the typical Liberty (tt_025C_1v80, 10 MHz)
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Mode
+     - Current
+     - Where it goes
+   * - Idle, TRACK low
+     - 3.40 uA
+     - seven free-running synchroniser flip-flops (reset, START, TRACK) 1.57 uA, three gates
+       0.43 uA, clock buffers 1.40 uA
+   * - Idle, TRACK high, between short calibrations
+     - 7.16 uA
+     - ten more flip-flops on the tracking clock (SHORT_START and UPD_ACK synchronisers, the
+       grant record, the counter's four low bits) 2.55 uA, their own clock buffers 1.01 uA, the
+       gates 0.20 uA more
+   * - Running
+     - 86 uA
+     - the flow's default activity with the sequence gate open
+
+The idle figures hold every input static and set the gates' enables: all closed with TRACK low,
+and with TRACK high the tracking gate open and the counter's gate open one cycle in 16. The plan
+expected under 4 uA with TRACK high, counting the interval counter alone. The two synchronisers
+and the tracking clock's buffers, which that estimate left out, take most of the difference, and
+no gating keeps them off while a SHORT_START pulse or a grant must be caught.
 
 .. figure:: flow.png
 

@@ -10,7 +10,9 @@ then pulls against the NMOS replica (C), and the same search sets the pull-down 
 480 ohm path conducts at a time. Each replica is an always-on main device, six binary legs of
 equal fingers and a half-unit finger that is off during the search and on in the copy and the
 drivers, which centres the quantisation error. Both codes change together on one clock edge when
-DONE rises, and only when both searches ended in range.
+DONE rises, and only when both searches ended in range. Between full calibrations, short
+calibrations in windows that the memory controller grants keep the codes tracking temperature
+and supply, one step at a time.
 
 ```
         OVDD                     OVDD            OVDD
@@ -25,9 +27,12 @@ DONE rises, and only when both searches ended in range.
          |                        |                                    |
          +------ sense gates -----+---- vsen ----> comparator <--------+
                                                         | cmp
-     CLK, RST_N, START ---> rawl_fsm (SAR, 2 cycles a bit) <--+
+     CLK, RST_N, START,                                 |
+     TRACK, SHORT_START,  ---> rawl_fsm (SAR, 2 cycles a bit,
+     INTERVAL, UPD_ACK          one-step tracking) <----+
                               | replica enables, sense selects, cmp_en
-                              +--> CODE_PU[5:0], CODE_PD[5:0], DONE, ALARM
+                              +--> CODE_PU[5:0], CODE_PD[5:0], DONE, ALARM,
+                                   UPD_REQ, BUSY, SAT
 ```
 
 ## Results
@@ -85,16 +90,28 @@ in CI.
 | ZQ | analog | pad to the 240 ohm, 1% reference to VSS |
 | CLK | in | 10 MHz; gated inside after DONE, so that only the reset and START synchronisers run |
 | RST_N | in | asynchronous reset, released through two flip-flops; codes 100000, DONE and ALARM low |
-| START | in | a synchronised rising edge begins one run and clears DONE and ALARM |
-| CODE_PU[5:0], CODE_PD[5:0] | out | driver codes, changed together on the edge that raises DONE |
-| DONE | out | rises after every run, with ALARM valid on the same edge |
-| ALARM | out | a search ended at code 0 still too strong or at code 63 still too weak; both codes kept |
+| START | in | a synchronised rising edge begins one full calibration and clears DONE and ALARM |
+| TRACK | in | high enables background tracking after a full calibration without ALARM |
+| SHORT_START | in | a synchronised rising edge requests one short calibration while TRACK is high |
+| INTERVAL[3:0] | in | a short calibration is requested every 2^(10 + INTERVAL) cycles while TRACK is high (0 to 9) |
+| UPD_ACK | in | the controller's grant of an update window, synchronised by two flip-flops |
+| CODE_PU[5:0], CODE_PD[5:0] | out | driver codes, changed together on the edge that raises DONE or ends an update window |
+| DONE | out | rises after every full calibration, with ALARM valid on the same edge |
+| ALARM | out | a search ended at code 0 still too strong or at code 63 still too weak, or a short calibration found no valid code left; both codes kept |
+| UPD_REQ | out | requests an update window for a short calibration |
+| BUSY | out | high while a full or short calibration runs |
+| SAT | out | high while a held code is 0 or 62 |
 
 START must be given while the interface idles. The host raises START and waits for the rising
 edge of DONE. START held high after a run never starts another one, and an edge during a run is
 ignored. DONE rises on the 37th rising clock edge after START rises, or on the 22nd after an
 out-of-range pull-up search, when the pull-down search is skipped (`doc/datasheet.rst` gives the
 phases).
+
+While TRACK is high, short calibrations move each code by at most one step between full
+calibrations. Each runs inside a window that the memory controller grants through a four-phase
+handshake (UPD_REQ, UPD_ACK), takes at most 15 clock edges from the grant to the code update,
+and changes both codes on the edge that ends the window.
 
 ## Use
 
@@ -104,15 +121,17 @@ make check         # builds from source, runs the sign-off and the tests, prints
 ```
 
 `make replica`, `make offset`, `make model` and `make calibrate CORNER=ss_hot` run one bench at
-one corner. `make layout` draws the five analog cells into `build/gds/`, and `make plot`
+one corner, and `make track-plot` runs the track bench at tt and redraws the timing diagram of a
+short calibration, `doc/track_timing.png`. `make layout` draws the five analog cells into `build/gds/`, and `make plot`
 redraws `doc/core.png` from them. `make flow` runs the state machine through the OpenROAD flow and
 redraws `doc/flow.png`. `make model-parameters` rewrites the model's parameters at the four
 corners in `model/parameters/`, which the logic bench reads, and `make plots` redraws the
-datasheet's curves. Five longer runs are recorded in `doc/runs/` rather than run in CI:
+datasheet's curves. Six longer runs are recorded in `doc/runs/` rather than run in CI:
 `make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
 crossings between the locked corners), `make mismatch-ff-cold` (the calibration over
 10 mismatch samples at ff_cold, the corner with the largest step), `make noise` (the
-comparator's noise estimate) and `make sense-load` (the load on vsen behind the sense row).
+comparator's noise estimate), `make sense-load` (the load on vsen behind the sense row) and
+`make ron` (the driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes).
 
 ## Requirements
 
@@ -133,10 +152,10 @@ comparator's noise estimate) and `make sense-load` (the load on vsen behind the 
 |---|---|
 | `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
 | `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`, `rawl_sense.py`, `rawl_preplica.py`, and `rawl_nreplica.py`, which reuses the pull-up's array), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
-| `rtl/` | `rawl_fsm.sv`, the state machine, and `rawl_cosim.sv`, its d_cosim wrapper |
+| `rtl/` | `rawl_fsm.sv`, the state machine, `rawl_clock_gate.sv`, its clock gate, and `rawl_cosim.sv`, its d_cosim wrapper |
 | `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
-| `bench/` | the calibrate, replica, offset, ladder, sense, sense load, wiring and noise decks, `calibrate_post.py` for the calibrate bench's digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`) and `crossings.toml` for `make crossings` |
+| `bench/` | the calibrate, track, replica, offset, ladder, sense, sense load, wiring, driver resistance and noise decks, `calibrate_post.py` and `track_post.py` for the calibrate and track benches' digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`, `model_drift.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`), `harness.svh`, the clock, reset, host and controller that those testbenches share, and `crossings.toml` for `make crossings` |
 | `flow/` | the OpenROAD flow's configuration and constraints, `run.sh`, the per-corner timing and power script, the report reader and the plot |
 | `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the five drawn cells, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
-| `tests/` | the state machine's testbench, tests of `calibrate_post.py`, the model, the model bench, the logic bench, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
+| `tests/` | tests of `calibrate_post.py`, `track_post.py`, the model, the model bench, the logic bench and its mutants, the state machine's synthesis, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
 | `doc/` | the datasheet with its plots, the design review, the failure log and recorded runs |
