@@ -121,7 +121,7 @@ vholdpd drvpd 0 {vdd/2}
 .control
 save v(ovdd) i(vovdd) v(clk) v(start) v(track) v(short_start) v(upd_req) v(upd_ack)
 + v(busy) v(done) v(alarm) v(cmp_en) v(sense_pu) v(sense_pd)
-+ v(zq) v(xrawl.npd) v(xrawl.vsen) i(vreference) i(vholdpu) i(vholdpd)
++ v(zq) v(xrawl.npd) v(xrawl.vsen) v(xrawl.vrefs) i(vreference) i(vholdpu) i(vholdpd)
 + v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
 * the clock edges hold the step short anyway, so a 20 ns limit only spares idle cycles
@@ -157,9 +157,10 @@ set wr_singlescale
 set wr_vecnames
 let vsen = v(xrawl.vsen)
 let npd = v(xrawl.npd)
+let vrefs = v(xrawl.vrefs)
 let idd = -i(vovdd)
 wrdata track_waves.txt v(clk) v(start) v(track) v(short_start) v(upd_req) v(upd_ack)
-+ v(busy) v(done) v(alarm) v(cmp_en) v(sense_pu) v(sense_pd) vsen v(zq) npd v(ovdd) idd
++ v(busy) v(done) v(alarm) v(cmp_en) v(sense_pu) v(sense_pd) vsen v(zq) npd vrefs v(ovdd) idd
 + v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
 .endc

@@ -17,7 +17,7 @@ TRACKED_LEAD_S = 1e-9
 
 CODE_NAMES = ("code_pu", "code_pd")
 SIGNALS = ("clk", "start", "done", "alarm", "upd_req", "upd_ack", "sense_pu", "sense_pd", "vsen", "zq", "npd",
-           "ovdd", "idd")
+           "vrefs", "ovdd", "idd")
 FIGURE_NAMES = ("short_cals", "short_cal_edges", "short_cals_to_settle", "tracked_distance_lsb",
                 "short_cal_energy_nj", "code_pu_full_240", "code_pd_full_240", "code_pu_tracked",
                 "code_pd_tracked", "code_pu_full", "code_pd_full")
@@ -162,6 +162,30 @@ def residues(columns, vdd, rows):
     return results, notes
 
 
+def vref_settling(columns, vdd, rows):
+    """Largest change of vrefs from the first to the last deciding strobe of a window, in uV."""
+    threshold = vdd / 2
+    times = columns["time"]
+    clock = signal(columns, "clk")
+    vrefs = signal(columns, "vrefs")
+    strobes = sorted(strobe for _, select_name, _ in SEARCHES
+                     for strobe in deciding_strobes(times, clock, signal(columns, select_name), threshold))
+
+    changes = []
+    notes = []
+    for number, row in enumerate(rows, start=1):
+        first, last = row["window"]
+        inside = [strobe for strobe in strobes if first < strobe < last]
+        if len(inside) < 2:
+            notes.append(f"window {number} holds fewer than two deciding strobes, no vrefs change read")
+            continue
+        earliest, latest = (value_at(times, vrefs, strobe - STROBE_LEAD_S) for strobe in (inside[0], inside[-1]))
+        changes.append(abs(earliest - latest))
+    if not changes:
+        raise WaveformError("no window holds two deciding strobes, so vrefs cannot be compared")
+    return 1e6 * max(changes), notes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waveforms", nargs="?", help=f"waveforms, default $SIGNOFF_DIR/{WAVEFORM_FILE}")
@@ -187,6 +211,7 @@ def main(argv=None):
         columns = read_waveforms(path)
         results, rows = figures(columns, vdd)
         sense_results, notes = residues(columns, vdd, rows)
+        sense_results["vref_settling_uv"], vref_notes = vref_settling(columns, vdd, rows)
     except WaveformError as error:
         print(f"track_post: {error}", file=sys.stderr)
         return 1
@@ -198,6 +223,7 @@ def main(argv=None):
               + (", ALARM" if row["alarm"] else ""))
     if "short_cals_to_settle" not in results:
         notes.append("every short calibration changed a code, short_cals_to_settle not found")
+    notes += vref_notes
     for note in notes:
         print(f"note: {note}")
     for name in FIGURE_NAMES:

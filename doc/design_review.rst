@@ -372,7 +372,10 @@ answered there too.
        so a wake of 4 gave 17.
      - Wake of 2 edges, 15 in all: 3 for the synchroniser and window start, 2 wake, 8 for the
        comparisons, 1 release and 1 end.
-     - TRACK_EDGES_PLACEHOLDER
+     - track bench, row track_short_edges at every corner: 15 edges (``signoff sim
+       signoff/rawl.toml track`` at 9b4765f); the logic bench's window lengths of 11, 13 and 15
+       edges; the change of the comparator's reference from the first to the last deciding
+       strobe of each window, row track_vref_settling
    * - 22
      - serious
      - A drift-record row of "within 1 LSB of a full calibration at every instant" fails at
@@ -398,7 +401,10 @@ answered there too.
      - A +5% reference step needs about four pull-down moves at ss_hot and a transient 3.5
        times as long as the calibrate deck's.
      - A step of +2.5%.
-     - TRACK_STEP_PLACEHOLDER
+     - track bench at every corner: the tracked codes equal the full calibration's after the
+       step (row track_distance). At ss_hot the pull-down needs three moves, not the plan's two,
+       so the bench runs four windows. Its run took 188 to 235 s a corner against 78 to 89 s for
+       the calibrate deck, about 2.3 times (3.0 once under load), within the plan's three times
    * - 25
      - moderate
      - A plain 19-bit interval counter at 10 MHz draws about 4.3 uA.

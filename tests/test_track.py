@@ -17,7 +17,7 @@ STEP_NS = 10
 LOGIC = ["clk", "start", "track", "short_start", "upd_req", "upd_ack", "busy", "done", "alarm", "cmp_en",
          "sense_pu", "sense_pd"]
 CODES = [f"code_pu{bit}" for bit in range(6)] + [f"code_pd{bit}" for bit in range(6)]
-NAMES = ["time"] + [f"v({name})" for name in LOGIC] + ["vsen", "v(zq)", "npd", "v(ovdd)", "idd"] + [
+NAMES = ["time"] + [f"v({name})" for name in LOGIC] + ["vsen", "v(zq)", "npd", "vrefs", "v(ovdd)", "idd"] + [
     f"v({name})" for name in CODES]
 
 # levels of the sensed nodes, and vsen away from a deciding strobe
@@ -26,6 +26,10 @@ NPD_LEVEL = 0.84
 UNSETTLED_V = 0.02
 FULL_MA = 5.0
 FULL_RESIDUE_MV = 3.0
+
+# vrefs, and its offset at the first deciding strobe of a full calibration
+VREF_LEVEL = 0.9
+FULL_VREF_OFFSET_UV = 500.0
 
 
 def code_bits(value_pu, value_pd):
@@ -42,6 +46,7 @@ class Run:
         self.events = {}
         self.current_ma = {}
         self.residues = {}
+        self.vref_offsets = {}
         self.edge = 1
         self.set(0, code_bits(32, 32))
         self.set(0, {"track": 1})
@@ -58,9 +63,10 @@ class Run:
         first, last = self.time(first_edge), self.time(first_edge + cycles)
         self.set(first, {name: 1})
         self.set(last, {name: 0})
-        for number in range(cycles // 2):
-            strobe = first + 35 + (2 * number + 1) * PERIOD_NS
+        strobes = [first + 35 + (2 * number + 1) * PERIOD_NS for number in range(cycles // 2)]
+        for number, strobe in enumerate(strobes):
             self.residues[strobe] = residues_mv[number % len(residues_mv)]
+        return strobes
 
     def full(self, codes, alarm=0):
         """START, then a short stand-in of a full calibration: both selects, DONE and the codes."""
@@ -68,15 +74,17 @@ class Run:
         self.set(self.time(start) - 20, {"start": 1})
         self.set(self.time(start + 2), {"start": 0, "done": 0, "busy": 1, "cmp_en": 1})
         self.current_ma[(self.time(start + 2), self.time(start + 12))] = FULL_MA
-        self.select("sense_pu", start + 3, 4, (FULL_RESIDUE_MV,))
+        strobes = self.select("sense_pu", start + 3, 4, (FULL_RESIDUE_MV,))
+        self.vref_offsets[strobes[0]] = FULL_VREF_OFFSET_UV
         self.select("sense_pd", start + 8, 4, (FULL_RESIDUE_MV,))
         self.set(self.time(start + 12), {"cmp_en": 0})
         self.set(self.time(start + 13), {"done": 1, "busy": 0, "alarm": alarm, **code_bits(*codes)})
         self.edge = start + 16
 
     def window(self, codes, pu_compares=2, pd_compares=2, current_ma=4.0, residues_pu=(0.05,), residues_pd=(0.05,),
-               alarm=0, ends=True):
-        """A request, the grant half a cycle later, and a short calibration of 7 + 2 (pu + pd) edges."""
+               vref_offset_uv=0.0, alarm=0, ends=True):
+        """A request, the grant half a cycle later, and a short calibration of 7 + 2 (pu + pd) edges,
+        with vrefs off its level by vref_offset_uv at the first deciding strobe."""
         request = self.edge
         self.set(self.time(request) + 40, {"short_start": 1})
         self.set(self.time(request + 3), {"upd_req": 1, "short_start": 0})
@@ -90,7 +98,9 @@ class Run:
         end = pull_down + 2 * pd_compares + 1
         self.set(edge(3), {"cmp_en": 1, "busy": 1})
         self.current_ma[(edge(3), edge(end - 1))] = current_ma
-        self.select("sense_pu", request + 3 + 5, 2 * pu_compares, residues_pu)
+        strobes = self.select("sense_pu", request + 3 + 5, 2 * pu_compares, residues_pu)
+        if strobes:
+            self.vref_offsets[strobes[0]] = vref_offset_uv
         self.select("sense_pd", request + 3 + pull_down, 2 * pd_compares, residues_pd)
         self.set(edge(end - 1), {"cmp_en": 0})
         if ends:
@@ -108,13 +118,16 @@ class Run:
             clock = int((time_ns - 50) % PERIOD_NS < PERIOD_NS // 2 and time_ns >= 50)
             selected = "pu" if levels["sense_pu"] else "pd" if levels["sense_pd"] else None
             residue = next((value for strobe, value in self.residues.items() if abs(time_ns - strobe) <= 15), None)
+            vref_offset = next((value for strobe, value in self.vref_offsets.items() if abs(time_ns - strobe) <= 15),
+                               0.0)
             offset = UNSETTLED_V if residue is None else 1e-3 * residue
             node = ZQ_LEVEL if selected == "pu" else NPD_LEVEL
             vsen = node + offset if selected else 0.3
             zq = 0.0 if selected == "pd" else ZQ_LEVEL
             current = sum(value for (first, last), value in self.current_ma.items() if first <= time_ns < last)
             rows.append([time_ns * 1e-9] + [VDD * (clock if name == "clk" else levels[name]) for name in LOGIC]
-                        + [vsen, zq, NPD_LEVEL, VDD, 1e-3 * current] + [VDD * levels[name] for name in CODES])
+                        + [vsen, zq, NPD_LEVEL, VREF_LEVEL + 1e-6 * vref_offset, VDD, 1e-3 * current]
+                        + [VDD * levels[name] for name in CODES])
         return rows
 
 
@@ -132,8 +145,9 @@ def write(path, rows, names=NAMES):
 def known_run():
     """Full calibration to 18/20, windows of 15 and 13 edges, a settled third window, then a full calibration."""
     run = Run((18, 20))
-    run.window((17, 19), current_ma=4.0, residues_pu=(0.05, 0.12), residues_pd=(0.02, 0.07))
-    run.window((17, 18), pu_compares=2, pd_compares=1, current_ma=5.0, residues_pu=(0.08,), residues_pd=(0.03,))
+    run.window((17, 19), current_ma=4.0, residues_pu=(0.05, 0.12), residues_pd=(0.02, 0.07), vref_offset_uv=-12.0)
+    run.window((17, 18), pu_compares=2, pd_compares=1, current_ma=5.0, residues_pu=(0.08,), residues_pd=(0.03,),
+               vref_offset_uv=30.0)
     run.window((17, 18), current_ma=3.0, residues_pu=(0.01,), residues_pd=(0.01,))
     run.full((17, 19))
     return run
@@ -167,7 +181,8 @@ def test_known_case():
         "short_cals": 3, "short_cal_edges": 15, "short_cals_to_settle": 3, "tracked_distance_lsb": 1,
         "short_cal_energy_nj": energy_nj(5.0, 13),
         "code_pu_full_240": 18, "code_pd_full_240": 20, "code_pu_tracked": 17, "code_pd_tracked": 18,
-        "code_pu_full": 17, "code_pd_full": 19, "residue_pu_mv": 0.12, "residue_pd_mv": 0.07}, rel=1e-3)
+        "code_pu_full": 17, "code_pd_full": 19, "residue_pu_mv": 0.12, "residue_pd_mv": 0.07,
+        "vref_settling_uv": 30.0}, rel=1e-3)
     assert "window 2: 13 edges, pull-up 17 to 17, pull-down 19 to 18" in result.stdout
 
 
@@ -271,6 +286,56 @@ def test_residue_skips_first_strobe(tmp_path):
     figures = figures_of(tmp_path, run)
     assert figures["residue_pu_mv"] == pytest.approx(0.01, rel=1e-3)
     assert figures["residue_pd_mv"] == pytest.approx(0.02, rel=1e-3)
+
+
+@pytest.mark.parametrize("offset_uv", [30.0, -30.0])
+def test_vref_settling_one_window(tmp_path, offset_uv):
+    # the full calibrations' first strobes carry 500 uV, which no window holds
+    run = Run()
+    run.window((18, 20))
+    run.window((18, 20), vref_offset_uv=offset_uv)
+    run.window((18, 20))
+    run.full((18, 20))
+    assert figures_of(tmp_path, run)["vref_settling_uv"] == pytest.approx(30.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("offsets_uv", [(20.0, -45.0), (-45.0, 20.0)])
+def test_vref_settling_largest_window(tmp_path, offsets_uv):
+    run = Run()
+    for offset in offsets_uv:
+        run.window((18, 20), vref_offset_uv=offset)
+    run.full((18, 20))
+    assert figures_of(tmp_path, run)["vref_settling_uv"] == pytest.approx(45.0, rel=1e-3)
+
+
+def test_vref_settling_skips_single_strobe_window(tmp_path):
+    # a pull-up search that ends in ALARM after its first comparison leaves one deciding strobe
+    run = Run()
+    run.window((18, 20), pu_compares=1, pd_compares=0, vref_offset_uv=80.0, alarm=1)
+    run.window((18, 20), vref_offset_uv=10.0)
+    run.full((18, 20))
+    result = run_post(write(tmp_path / "track_waves.txt", run.rows()))
+    assert result.returncode == 0, result.stderr
+    assert parse(result.stdout)["vref_settling_uv"] == pytest.approx(10.0, rel=1e-3)
+    assert "window 1 holds fewer than two deciding strobes" in result.stdout
+
+
+def test_vref_settling_without_two_strobes_fails(tmp_path):
+    run = Run()
+    run.window((18, 20), pu_compares=1, pd_compares=0, vref_offset_uv=80.0, alarm=1)
+    run.full((18, 20))
+    result = run_post(write(tmp_path / "track_waves.txt", run.rows()))
+    assert result.returncode != 0 and "two deciding strobes" in result.stderr
+    assert " = " not in result.stdout
+
+
+def test_missing_vrefs_fails(tmp_path):
+    column = NAMES.index("vrefs")
+    rows = [row[:column] + row[column + 1:] for row in known_run().rows()]
+    names = NAMES[:column] + NAMES[column + 1:]
+    result = run_post(write(tmp_path / "track_waves.txt", rows, names))
+    assert result.returncode != 0 and "vrefs" in result.stderr
+    assert " = " not in result.stdout
 
 
 @pytest.mark.parametrize("case", ["track_garbled.txt", "track_missing_column.txt", "no_such_file.txt"])
@@ -442,3 +507,4 @@ def test_deck_on_stand_ins(tmp_path):
     assert (post["code_pu_tracked"], post["code_pd_tracked"]) == (15, 45)
     assert (post["code_pu_full"], post["code_pd_full"]) == (15, 45)
     assert post["short_cals_to_settle"] == 3 and post["tracked_distance_lsb"] == 0
+    assert post["vref_settling_uv"] == pytest.approx(100, rel=1e-3)

@@ -27,6 +27,11 @@ rnpd npd vss 1meg
 cnpd npd vss 50f
 
 bvsen vsen vss v = (v(sense_pu)*v(zq) + v(sense_pd)*v(npd))/v(ovdd)
+
+* vrefs lies 100 uV above OVDD/2 while sense_pu is high, so it differs by 100 uV between a window's
+* first deciding strobe (pull-up) and its last (pull-down). The comparator never reads it.
+bvrefs vrefs vss v = v(ovdd)/2 + 100u*v(sense_pu)/v(ovdd)
+
 bcmp cmp vss v = v(ovdd)/2 * (1 + tanh(1e3*(v(vsen) - v(ovdd)/2)))
 rbias ovdd vss 1meg
 .ends rawl_analog
