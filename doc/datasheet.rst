@@ -279,7 +279,10 @@ Windows to settle count the short calibrations up to the first that changes neit
 tracked codes equal the full calibration's at every corner (the project's row allows 1 LSB), and
 the longest window takes 15 edges (the row allows 16). At ss_hot one pull-up step moves the
 pull-down target by about 1.24 steps, so the pull-down needs three moves after the step. The
-sense residue at the deciding strobes of the short calibrations stays under 3.4 uV. During a
+sense residue at the deciding strobes of the short calibrations stays under 3.4 uV. The
+comparator's reference, vrefs, moves by 7.2 uV from a window's first deciding strobe to its last
+at ss_cold, the slowest corner (row track_vref_settling, at most 100 uV; ``signoff sim
+signoff/rawl.toml track --corner ss_cold`` at commit 3dfc56c). During a
 window the macro draws 0.09 mA in the wake cycles and about 3.4 mA in each comparison (one
 480 ohm path), read from the ss_cold waveforms of the same bench.
 
@@ -326,7 +329,8 @@ of ff_cold and the fast, hot, high-supply crossing, which ``signoff/crossing.tom
 
 .. figure:: model_drift.png
 
-   The drift record of each corner (``make plots``).
+   The drift record of each corner (``make plots`` at commit 3dfc56c, whose model parameters
+   equal those of 51cb472). ss_hot's record is ss_cold's and lies under it.
 
 Between windows the analog blocks are off. With TRACK high the state machine draws 7.16 uA and
 with TRACK low 3.40 uA (State machine, below). The analog blocks draw 0.005 uA to 0.034 uA after

@@ -38,8 +38,9 @@ and supply, one step at a time.
 ## Results
 
 Figures from `signoff run signoff/rawl.toml --only spec` at commit 8654813 and `signoff run` of
-`signoff/core.toml` and `signoff/crossing.toml` at commit d5d0df1, which hold the circuits of
-this release, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
+`signoff/core.toml` and `signoff/crossing.toml` at commit d5d0df1, which hold the analog circuits
+of this release, and for the tracking mode and the larger state machine from the runs that each
+row names, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
 -20 C) and ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. All five analog cells are
 drawn and simulated extracted (capacitance only), with estimated wire loads on the routes between
 them. `doc/datasheet.rst` gives every row with its source and the figures at each corner.
@@ -66,8 +67,13 @@ them. `doc/datasheet.rst` gives every row with its source and the figures at eac
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 | Model codes against transistor codes | within 1 LSB | 0 LSB | every corner |
 | Model calibrations with ALARM, or ending at code 0 or 63, 216 to 264 ohm | 0 | 0 | every corner and the crossing |
+| Clock edges of one short calibration, grant to code update (track bench at 9b4765f) | at most 16 | 15 | every corner |
+| Tracked codes after a +2.5% reference step against a full calibration's (track bench at 9b4765f) | within 1 LSB | 0 LSB | every corner |
+| Comparator reference change across a short calibration's deciding strobes (track bench at 3dfc56c) | at most 100 uV | 7.2 uV | ss_cold, the one corner run outside CI |
+| Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at 51cb472) | at most 1 LSB | 0 LSB; 0 to 1 LSB | tt, ff_cold |
+| Model drift record, short calibrations with ALARM | 0 | 0 | every corner |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
-| Routed state machine, worst slack with 5% derate | at least 0 | 0.970 ns slow, 0.296 ns fast (hold) | fast |
+| Routed state machine, worst slack with 5% derate (flow at 91865fe) | at least 0 | 1.049 ns slow, 0.301 ns fast (hold) | fast |
 | Routing DRC, unrouted nets, antenna violations | 0 | 0 | |
 
 The codes found are 18 and 20 at tt, 34 and 49 at ss_hot, 7 and 5 at ff_cold, and 50 and 27 at
@@ -75,7 +81,10 @@ ss_cold, and the real-number model finds the same codes at every corner. Over 21
 code is 0 or 63, so a one-step update always has a step left. The five drawn cells total
 9940 um^2, every one clean in KLayout's and Magic's DRC and matched in LVS, and the replicas'
 shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. The routed state machine
-is 374 cells in 6675 um^2 and draws 2.08 uA in idle with its clock gated. Off the locked corners,
+(flow at 91865fe) is 746 cells in a core of 11962 um^2 and, with its clocks gated, draws 3.40 uA
+in idle with TRACK low and 7.16 uA with TRACK high between short calibrations, more than the
+plan's estimate of under 4 uA, which left out the two synchronisers and the tracking mode's
+clock tree. Off the locked corners,
 `make crossings` runs the replica, offset and calibrate benches at eight crossings
 (`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply crossing
 in CI.
