@@ -235,7 +235,7 @@ each in its granted window, and ends with a full calibration at 246 ohm. The fig
 from ``signoff sim signoff/rawl.toml track`` at commit 9b4765f, at the four corners. Energy is
 the OVDD energy of the macro from the window's start to its end.
 
-.. list-table:: Short calibrations after a +2.5% step (transistors)
+.. list-table:: Short calibrations after a +2.5% step (transistors, extracted cells)
    :header-rows: 1
    :widths: 12 16 16 16 14 10 16
 
@@ -280,10 +280,10 @@ tracked codes equal the full calibration's at every corner (the project's row al
 the longest window takes 15 edges (the row allows 16). At ss_hot one pull-up step moves the
 pull-down target by about 1.24 steps, so the pull-down needs three moves after the step. The
 sense residue at the deciding strobes of the short calibrations stays under 3.4 uV. The
-comparator's reference, vrefs, moves by 7.2 uV from a window's first deciding strobe to its last
-at ss_cold, the slowest corner (row track_vref_settling, at most 100 uV; ``signoff sim
-signoff/rawl.toml track --corner ss_cold`` at commit 3dfc56c). During a
-window the macro draws 0.09 mA in the wake cycles and about 3.4 mA in each comparison (one
+comparator's reference, vrefs, moves from a window's first deciding strobe to its last by
+1.7 uV at tt, 9.0 uV at ss_hot, 4.7 uV at ff_cold and 7.2 uV at ss_cold (row
+track_vref_settling, at most 100 uV; extracted cells, the same bench in ``.ci/run`` at commit
+5d29794). During a window the macro draws 0.09 mA in the wake cycles and about 3.4 mA in each comparison (one
 480 ohm path), read from the ss_cold waveforms of the same bench.
 
 Tracking over temperature is too long a record for transistors. The model bench sweeps the
@@ -334,7 +334,8 @@ of ff_cold and the fast, hot, high-supply crossing, which ``signoff/crossing.tom
 
 Between windows the analog blocks are off. With TRACK high the state machine draws 7.16 uA and
 with TRACK low 3.40 uA (State machine, below). The analog blocks draw 0.005 uA to 0.034 uA after
-a full calibration (idd_idle_ua of the calibrate bench, ``make ron`` at commit 9b4765f), and
+a full calibration (idd_idle_ua of the calibrate bench on extracted cells, ``make ron`` at
+commit 9b4765f), and
 10 nA to 58 nA, highest at ss_hot, averaged over the 400 ns before each grant in the waveforms
 of the track run above, clock feedthrough included.
 
@@ -838,7 +839,7 @@ no gating keeps them off while a SHORT_START pulse or a grant must be caught.
 
 .. figure:: flow.png
 
-   The routed state machine, metal layers only (``make flow``).
+   The routed state machine, metal layers only (``make flow`` at commit 91865fe).
 
 Drawn cells
 -----------

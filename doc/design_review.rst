@@ -331,10 +331,9 @@ numbers and are listed here with the layout that answers them.
 Review of the tracking mode
 ---------------------------
 
-The plan's background tracking mode and the drawn replicas were reviewed together, by working
-cases through the plan, rtl/rawl_fsm.sv and the replica netlists. Finding 21 concerns the
-replica layout and is answered in the review of the signed-off macro above. Finding 26 is
-answered there too.
+Findings 18 to 26 of the RAWL plan review concern the background tracking mode and the drawn
+replicas. Finding 21 concerns the replica layout and is answered in the review of the
+signed-off macro above. Finding 26 is answered there too.
 
 .. list-table::
    :header-rows: 1
@@ -403,8 +402,10 @@ answered there too.
      - A step of +2.5%.
      - track bench at every corner: the tracked codes equal the full calibration's after the
        step (row track_distance). At ss_hot the pull-down needs three moves, not the plan's two,
-       so the bench runs four windows. Its run took 188 to 235 s a corner against 78 to 89 s for
-       the calibrate deck, about 2.3 times (3.0 once under load), within the plan's three times
+       so the bench runs four windows. In ``.ci/run`` at commit 5d29794 its run took 151 to
+       163 s a corner against 54 to 57 s for the calibrate deck, 2.80 to 2.96 times at each
+       corner (the run files' times, with other runs sharing the cores), within the plan's
+       three times but with little margin
    * - 25
      - moderate
      - A plain 19-bit interval counter at 10 MHz draws about 4.3 uA.

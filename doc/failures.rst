@@ -291,3 +291,22 @@ Tie cells toggled in the power report
    The power engine treats the outputs of the constant cells as inputs with a default activity,
    which inflated the idle figure. The idle run sets every input static, with RST_N high and the
    gate's enable at 0.
+
+Idle current with TRACK high over the plan's estimate
+   With the tracking mode the routed state machine drew 7.16 uA with TRACK high between short
+   calibrations against the plan's estimate of under 4 uA (``make flow`` at commit 91865fe). The
+   estimate counted the interval counter alone; the SHORT_START and UPD_ACK synchronisers, the
+   grant record and the tracking clock's buffers take most of the rest, and they must run while a
+   SHORT_START pulse or a grant can arrive. The counter's 15 upper bits are on their own gate,
+   opened by the low bits' carry; nothing further was found to gate, so the figure stands and the
+   datasheet gives it.
+
+Continuous integration
+----------------------
+
+Package install refused by an externally managed python3
+   With PATH=/usr/local/bin:/usr/bin:/bin, python3 is the distribution's own, and ``.ci/run``
+   stopped at its first step: pip refused to install pytest and matplotlib with
+   "externally-managed-environment". ``.ci/run`` now makes a virtual environment in
+   ``build/python``, installs the two packages there and puts it first in PATH, so that the
+   tests and the benches' post scripts run with it whichever python3 the machine has.

@@ -67,9 +67,9 @@ them. `doc/datasheet.rst` gives every row with its source and the figures at eac
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 | Model codes against transistor codes | within 1 LSB | 0 LSB | every corner |
 | Model calibrations with ALARM, or ending at code 0 or 63, 216 to 264 ohm | 0 | 0 | every corner and the crossing |
-| Clock edges of one short calibration, grant to code update (track bench at 9b4765f) | at most 16 | 15 | every corner |
-| Tracked codes after a +2.5% reference step against a full calibration's (track bench at 9b4765f) | within 1 LSB | 0 LSB | every corner |
-| Comparator reference change across a short calibration's deciding strobes (track bench at 3dfc56c) | at most 100 uV | 7.2 uV | ss_cold, the one corner run outside CI |
+| Clock edges of one short calibration, grant to code update (track bench, extracted, at 9b4765f) | at most 16 | 15 | every corner |
+| Tracked codes after a +2.5% reference step against a full calibration's (track bench, extracted, at 9b4765f) | within 1 LSB | 0 LSB | every corner |
+| Comparator reference change across a short calibration's deciding strobes (track bench, extracted, in `.ci/run` at 5d29794) | at most 100 uV | 1.7 uV to 9.0 uV | ss_hot |
 | Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at 51cb472) | at most 1 LSB | 0 LSB; 0 to 1 LSB | tt, ff_cold |
 | Model drift record, short calibrations with ALARM | 0 | 0 | every corner |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
@@ -153,7 +153,7 @@ comparator's noise estimate), `make sense-load` (the load on vsen behind the sen
 | Icarus Verilog 13 | the state machine in d_cosim, the model and the logic bench |
 | OpenROAD-flow-scripts under `$FLOW_HOME`, with OpenROAD and Yosys | the state machine's flow |
 | SKY130 (sky130A) under `$PDK_ROOT` | device models |
-| Python 3 with pytest and matplotlib | the model bench, the calibrate bench's digital figures, the plots and the tests |
+| Python 3 with venv, pytest and matplotlib | the model bench, the calibrate and track benches' digital figures, the plots and the tests; `.ci/run` installs pytest and matplotlib into a virtual environment in `build/python` |
 
 ## Contents
 
@@ -163,7 +163,7 @@ comparator's noise estimate), `make sense-load` (the load on vsen behind the sen
 | `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`, `rawl_sense.py`, `rawl_preplica.py`, and `rawl_nreplica.py`, which reuses the pull-up's array), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, `rawl_clock_gate.sv`, its clock gate, and `rawl_cosim.sv`, its d_cosim wrapper |
 | `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
-| `bench/` | the calibrate, track, replica, offset, ladder, sense, sense load, wiring, driver resistance and noise decks, `calibrate_post.py` and `track_post.py` for the calibrate and track benches' digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`, `model_drift.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`), `harness.svh`, the clock, reset, host and controller that those testbenches share, and `crossings.toml` for `make crossings` |
+| `bench/` | the calibrate, track, replica, offset, ladder, sense, sense load, wiring, driver resistance and noise decks, `calibrate_post.py` and `track_post.py` for the calibrate and track benches' digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`, `model_drift.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`), `harness.svh`, the clock, reset, host, controller and model searches that those testbenches share, and `crossings.toml` for `make crossings` |
 | `flow/` | the OpenROAD flow's configuration and constraints, `run.sh`, the per-corner timing and power script, the report reader and the plot |
 | `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the five drawn cells, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
 | `tests/` | tests of `calibrate_post.py`, `track_post.py`, the model, the model bench, the logic bench and its mutants, the state machine's synthesis, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
