@@ -24,6 +24,25 @@ class WaveformError(Exception):
     pass
 
 
+class UsageError(Exception):
+    pass
+
+
+def inputs(program, path, vdd, default_file):
+    """The waveform file and supply from the arguments, else from signoff's SIGNOFF_DIR and SIGNOFF_VDD."""
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            raise UsageError(f"{program}: no waveform file and no SIGNOFF_DIR")
+        path = os.path.join(folder, default_file)
+    if vdd is None:
+        try:
+            vdd = float(os.environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError):
+            raise UsageError(f"{program}: no --vdd and no usable SIGNOFF_VDD")
+    return path, vdd
+
+
 def read_waveforms(path):
     try:
         with open(path) as handle:
@@ -163,7 +182,8 @@ def deciding_strobes(times, clock, select, threshold):
     return strobes
 
 
-def residues(columns, vdd, alarm):
+def residues(columns, vdd, alarm, spans=None):
+    """Sense residue at the deciding strobes, or with spans only at those inside one of them."""
     threshold = vdd / 2
     times = columns["time"]
     clock = signal(columns, "clk")
@@ -174,11 +194,14 @@ def residues(columns, vdd, alarm):
     for search, select_name, node_name in SEARCHES:
         node = signal(columns, node_name)
         strobes = deciding_strobes(times, clock, signal(columns, select_name), threshold)
+        if spans is not None:
+            strobes = [strobe for strobe in strobes if any(first < strobe < last for first, last in spans)]
         if not strobes:
             if search == "pd" and alarm:
                 notes.append("no pull-down search after ALARM, residue_pd_mv not measured")
                 continue
-            raise WaveformError(f"{select_name} never selects a deciding strobe")
+            raise WaveformError(f"{select_name} never selects a deciding strobe"
+                                + ("" if spans is None else " inside a window"))
         instants = [strobe - STROBE_LEAD_S for strobe in strobes]
         results[f"residue_{search}_mv"] = 1e3 * max(
             abs(value_at(times, vsen, instant) - value_at(times, node, instant)) for instant in instants)
@@ -192,21 +215,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
-    path = args.waveforms
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("calibrate_post: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, DIGITAL_FILE)
+    try:
+        path, vdd = inputs("calibrate_post", args.waveforms, args.vdd, DIGITAL_FILE)
+    except UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
     sense_path = args.sense or os.path.join(os.path.dirname(path), SENSE_FILE)
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            print("calibrate_post: no --vdd and no usable SIGNOFF_VDD", file=sys.stderr)
-            return 2
 
     try:
         results, reasons = figures(read_waveforms(path), vdd)

@@ -40,6 +40,28 @@
 
     always #(PERIOD / 2) clk = !clk;
 
+    // the codes a full calibration would find now, from the model's own comparisons, -1 where
+    // every code reads too strong
+    function automatic int pull_up_search();
+        int last;
+        last = -1;
+        for (int code = 0; code < 64; code++)
+            if (!model.analog.pull_up_too_strong(code))
+                last = code;
+        return last;
+    endfunction
+
+    function automatic int pull_down_search(input int code_b);
+        int last;
+        last = -1;
+        if (code_b < 0)
+            return -1;
+        for (int code = 0; code < 64; code++)
+            if (!model.analog.pull_down_too_strong(code_b, code))
+                last = code;
+        return last;
+    endfunction
+
     // host inputs change INPUT_LEAD before a rising edge
     task automatic before_edge();
         @(posedge clk);

@@ -134,20 +134,6 @@ module logic_tb;
     real nfet_unit;
     real nfet_half;
 
-    function automatic int pull_up_last();
-        pull_up_last = -1;
-        for (int code = 0; code < 64; code++)
-            if (!model.analog.pull_up_too_strong(code))
-                pull_up_last = code;
-    endfunction
-
-    function automatic int pull_down_last(input int code_b);
-        pull_down_last = -1;
-        for (int code = 0; code < 64; code++)
-            if (!model.analog.pull_down_too_strong(code_b, code))
-                pull_down_last = code;
-    endfunction
-
     // full calibration, edge 3 being the one that starts it
     typedef struct packed {
         logic [5:0] kept_pu;
@@ -166,7 +152,7 @@ module logic_tb;
         int pu_last;
         int pd_last;
 
-        pu_last = pull_up_last();
+        pu_last = pull_up_search();
         plan.kept_pu = kept_pu;
         plan.kept_pd = kept_pd;
         plan.skipped = pu_last < 0 || pu_last > CODE_TOP;
@@ -175,7 +161,7 @@ module logic_tb;
         plan.alarm = plan.skipped;
         pd_last = 0;
         if (!plan.skipped) begin
-            pd_last = pull_down_last(pu_last);
+            pd_last = pull_down_search(pu_last);
             plan.pd_trial = pd_last < 0 ? 6'd0 : 6'(pd_last);
             plan.alarm = pd_last < 0 || pd_last > CODE_TOP;
         end
@@ -252,8 +238,8 @@ module logic_tb;
         conductance = model.analog.through_wire(model.analog.gm_p + (code + 0.5) * model.analog.gu_p,
                                                 model.analog.r_wire_a);
         model.analog.set_reference(ratio / ((1.0 - ratio) * conductance));
-        if (pull_up_last() != code)
-            fail($sformatf("bench: the reference for pull-up code %0d gives %0d", code, pull_up_last()));
+        if (pull_up_search() != code)
+            fail($sformatf("bench: the reference for pull-up code %0d gives %0d", code, pull_up_search()));
     endtask
 
     task automatic scale_pull_down(input real scale);
@@ -273,9 +259,9 @@ module logic_tb;
                                            model.analog.r_wire_b) * (1.0 - ratio) / ratio;
         conductance = target / (1.0 - target * model.analog.r_wire_c);
         scale_pull_down(conductance / (nfet_main + (code + 0.5) * nfet_unit));
-        if (pull_down_last(code_b) != code)
+        if (pull_down_search(code_b) != code)
             fail($sformatf("bench: the pull-down scale for code %0d against B at %0d gives %0d", code,
-                           code_b, pull_down_last(code_b)));
+                           code_b, pull_down_search(code_b)));
     endtask
 
     // edges and their times; edge n rises at PERIOD/2 + (n - 1) PERIOD

@@ -86,27 +86,6 @@ module model_drift;
                                        $sformatf("%s at %0.3f C", path, temperatures[row]));
     endtask
 
-    // the codes a full calibration would find now, -1 where every code reads too strong
-    function automatic int pull_up_search();
-        int last;
-        last = -1;
-        for (int code = 0; code < 64; code++)
-            if (!model.analog.pull_up_too_strong(code))
-                last = code;
-        return last;
-    endfunction
-
-    function automatic int pull_down_search(input int code_b);
-        int last;
-        last = -1;
-        if (code_b < 0)
-            return -1;
-        for (int code = 0; code < 64; code++)
-            if (!model.analog.pull_down_too_strong(code_b, code))
-                last = code;
-        return last;
-    endfunction
-
     // waits for the interval counter's request, then for the window to end
     task automatic next_window(input int step);
         int cycles;

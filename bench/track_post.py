@@ -2,11 +2,11 @@
 """Short-calibration figures of the track bench, from the waveforms that its deck writes."""
 import argparse
 import bisect
-import os
 import sys
 
-from calibrate_post import (SEARCHES, STROBE_LEAD_S, WaveformError, code_values, crossings, deciding_strobes,
-                            read_waveforms, signal, value_at)
+import calibrate_post
+from calibrate_post import (SEARCHES, STROBE_LEAD_S, UsageError, WaveformError, code_values, crossings,
+                            deciding_strobes, inputs, read_waveforms, signal, value_at)
 
 WAVEFORM_FILE = "track_waves.txt"
 
@@ -139,27 +139,8 @@ def figures(columns, vdd):
 
 def residues(columns, vdd, rows):
     """Sense residue at the deciding strobes inside the windows, as the calibrate bench reads it."""
-    threshold = vdd / 2
-    times = columns["time"]
-    clock = signal(columns, "clk")
-    vsen = signal(columns, "vsen")
-    spans = [row["window"] for row in rows]
-
-    results = {}
-    notes = []
-    for search, select_name, node_name in SEARCHES:
-        node = signal(columns, node_name)
-        strobes = [strobe for strobe in deciding_strobes(times, clock, signal(columns, select_name), threshold)
-                   if any(first < strobe < last for first, last in spans)]
-        if not strobes:
-            if search == "pd" and any(row["alarm"] for row in rows):
-                notes.append("no pull-down comparison after ALARM, residue_pd_mv not measured")
-                continue
-            raise WaveformError(f"{select_name} never selects a deciding strobe inside a window")
-        instants = [strobe - STROBE_LEAD_S for strobe in strobes]
-        results[f"residue_{search}_mv"] = 1e3 * max(
-            abs(value_at(times, vsen, instant) - value_at(times, node, instant)) for instant in instants)
-    return results, notes
+    return calibrate_post.residues(columns, vdd, any(row["alarm"] for row in rows),
+                                   [row["window"] for row in rows])
 
 
 def vref_settling(columns, vdd, rows):
@@ -192,20 +173,11 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
-    path = args.waveforms
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("track_post: no waveform file and no SIGNOFF_DIR", file=sys.stderr)
-            return 2
-        path = os.path.join(folder, WAVEFORM_FILE)
-    vdd = args.vdd
-    if vdd is None:
-        try:
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        except (KeyError, ValueError):
-            print("track_post: no --vdd and no usable SIGNOFF_VDD", file=sys.stderr)
-            return 2
+    try:
+        path, vdd = inputs("track_post", args.waveforms, args.vdd, WAVEFORM_FILE)
+    except UsageError as error:
+        print(error, file=sys.stderr)
+        return 2
 
     try:
         columns = read_waveforms(path)
