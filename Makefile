@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout plot calibrate replica offset model model-parameters zq-open crossings mismatch-ff-cold noise sense-load ron plots track-plot flow signoff test check clean
+.PHONY: all rtl layout lef plot calibrate replica offset model model-parameters zq-open zq-route ground-offset crossings mismatch-ff-cold noise sense-load ron plots track-plot flow signoff test check clean
 
 all: rtl
 
@@ -19,13 +19,25 @@ $(VVP): rtl/rawl_fsm.sv rtl/rawl_clock_gate.sv rtl/rawl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ -s rawl_cosim $^
 
-layout: $(GDS)
+layout: $(GDS) build/gds/rawl_analog.gds
 
 build/gds/%.gds: layout/%.py layout/primitives.py
 	$(LAYOUT_PYTHON) $<
 
 # the nfet array is drawn by the pfet cell's array code
 build/gds/rawl_nreplica.gds: layout/rawl_preplica.py
+
+# the analog top holds the five drawn cells as instances
+build/gds/rawl_analog.gds: $(GDS)
+
+# abstract of a drawn cell for the SoC's router, from its GDS
+MAGIC ?= magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+lef: build/lef/rawl_analog.lef
+
+build/lef/%.lef: build/gds/%.gds layout/lef.tcl
+	@mkdir -p $(@D)
+	CELL=$* GDS=$< LEF=$@ $(MAGIC) layout/lef.tcl
 
 # the plot of the drawn core in doc/
 plot: layout
@@ -65,6 +77,47 @@ zq-open: rtl layout
 	cat doc/runs/zq_open_tt.txt; \
 	grep -q 'calibrated=0, code_pu=32, code_pd=32, cycles_to_done=[0-9]*, alarm=1' build/zq_open.log \
 	  || { echo "zq-open: expected ALARM with both codes kept at 100000" >&2; exit 1; }
+
+# calibration with a reference offset and without it, from one commit, recorded in doc/runs
+# OFFSET_CONFIG and OFFSET_BENCH choose the configuration and its calibrate bench, such as the drawn top's
+OFFSET_CONFIG ?= signoff/core.toml
+OFFSET_BENCH ?= calibrate
+OFFSET_RUNS ?= build
+
+# $(1) run folder, $(2) corner, $(3) parameter, $(4) its value, $(5) unit, $(6) record
+define offset_pair
+	@mkdir -p $(OFFSET_RUNS)/$(1) doc/runs
+	@status=0; \
+	{ echo "# written by make $@ from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff || echo ' with uncommitted changes'): $(OFFSET_BENCH) bench of $(OFFSET_CONFIG) at $(2) with $(3) = $(4) $(5) and with $(3) = 0"; \
+	  for value in $(4) 0; do \
+	    $(SIGNOFF) sim $(OFFSET_CONFIG) $(OFFSET_BENCH) --corner $(2) --samples 0 --at $(3)=$$value --out $(OFFSET_RUNS)/$(1)/$$value > $(OFFSET_RUNS)/$(1)/$$value.log 2>&1; \
+	    run=$$?; [ $$run -eq 0 ] || status=1; \
+	    echo; echo "# $(3) = $$value $(5), signoff sim exit status $$run"; \
+	    cat $(OFFSET_RUNS)/$(1)/$$value.log; \
+	  done; \
+	  echo; \
+	  for figure in pu_error_pct pd_error_pct code_pu code_pd; do \
+	    moved=$$(sed -n "s/^$(OFFSET_BENCH) $(2)[ :].* $$figure=\([^,]*\),.*/\1/p" $(OFFSET_RUNS)/$(1)/$(4).log); \
+	    plain=$$(sed -n "s/^$(OFFSET_BENCH) $(2)[ :].* $$figure=\([^,]*\),.*/\1/p" $(OFFSET_RUNS)/$(1)/0.log); \
+	    if [ -n "$$moved" ] && [ -n "$$plain" ]; then \
+	      echo "# $$figure $$moved with $(3) = $(4) $(5), $$plain with 0, moved by $$(awk "BEGIN { printf \"%+.5g\", $$moved - ($$plain) }")"; \
+	    else \
+	      echo "# $$figure is missing from a run"; status=1; \
+	    fi; \
+	  done; \
+	  echo "# exit status $$status"; } > doc/runs/$(6); \
+	cat doc/runs/$(6); \
+	exit $$status
+endef
+
+# 2 ohm between the macro's ZQ pin and the pad
+zq-route: rtl layout
+	$(call offset_pair,zq_route,tt,zq_route,2,ohm,zq_route_tt.txt)
+
+# the board's ground 10 mV below the macro's VSS
+ground-offset: rtl layout
+	$(call offset_pair,ground_offset,ss_hot,ground_offset,0.01,V,ground_offset_ss_hot.txt)
+	$(call offset_pair,ground_offset_20mv,ss_hot,ground_offset,0.02,V,ground_offset_20mv_ss_hot.txt)
 
 # crossings between the locked corners, recorded in doc/runs (not run in CI)
 CROSSINGS := ss_cold_1v98,ff_hot_1v62,ff_hot_1v98,ss_hot_rc_low,ss_cold_rc_low,ff_cold_rc_high,sf,fs
@@ -153,14 +206,14 @@ flow:
 	bash flow/run.sh
 	$(LAYOUT_PYTHON) flow/plot.py doc/flow.png
 
-signoff: rtl layout
+signoff: rtl layout lef
 	$(SIGNOFF) run $(CONFIG)
 
 test: rtl
 	$(PYTHON) -m pytest -q tests
 
 # sign-off and tests both run, and either failing fails the target
-check: rtl layout
+check: rtl layout lef
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \

@@ -2,7 +2,7 @@ rawl calibration against the 240 ohm reference
 
 .include "$ROOT/spice/rawl_analog.spice"
 
-.param rzq=240
+.param rzq=240 zq_route=0 ground_offset=0
 
 * supplies, driver units on their own
 vovdd ovdd 0 {vdd}
@@ -22,7 +22,12 @@ crst rst_n 0 3f
 cstart start 0 3f
 
 * reference, pad and board
-rzq zq 0 {rzq}
+* The route from the macro's ZQ pin to the pad is folded into rzq, and the board's ground, which
+* sits ground_offset below the macro's VSS, enters as its Norton current drawn from ZQ. At 0 both
+* leave the circuit exactly as without them, where a route resistor would be raised to 1e-12 ohm
+* by ngspice. The pad's 3 pF then sits ahead of the route, which is 6 ps at 2 ohm.
+rzq zq 0 {rzq + zq_route}
+iboard zq 0 {ground_offset/(rzq + zq_route)}
 cpad zq 0 2p
 cboard zq 0 1p
 

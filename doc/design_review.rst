@@ -415,3 +415,71 @@ signed-off macro above. Finding 26 is answered there too.
        TRACK high between short calibrations, run on commit 91865fe. The plan's estimate of
        under 4 uA with TRACK high is not met, because it left out the SHORT_START and UPD_ACK
        synchronisers and the tracking clock's own buffers (datasheet, State machine)
+
+Review of the analog top
+------------------------
+
+Findings 27 to 31 of the RAWL plan review concern the drawn analog top, rawl_analog. All five
+are serious, and each has a row or a recorded run of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 27
+     - serious
+     - rawl_analog listed with its layout in ``signoff/rawl.toml`` is simulated flat, so the
+       calibrate deck no longer holds rawl_comparator and the pull-up and pull-down rows tied to
+       that cell cannot run.
+     - ``signoff/rawl.toml`` and ``signoff/crossing.toml`` keep the five leaf cells. The drawn
+       top is listed in ``signoff/core.toml`` only, where the calibrate deck runs on it.
+     - rows top_pull_up_error and top_pull_down_error at every corner of
+       ``signoff/core.toml``; the rows of ``signoff/rawl.toml`` are unchanged
+   * - 28
+     - serious
+     - Dropping rza, rnb and rnc with the wire estimates leaves the wiring deck reading devices
+       that do not exist, and the model bench fails at every corner.
+     - The three search-current straps are drawn as sky130_fd_pr__res_generic_m4 under the
+       metal4 resistor marker and stay in the schematic. The wiring deck measures each by a
+       forced current between the named nets on either side.
+     - model bench in CI; lvs of rawl_analog in ``signoff/core.toml`` (429 devices and 29
+       ports, the three straps among them)
+   * - 29
+     - serious
+     - A top row on the sense residue cannot fail, and a capacitance-only extraction never
+       simulates the routes' series resistance in the loop.
+     - The top's rows judge the pull-up and pull-down errors of the whole extracted macro and
+       the drawn straps' shift of both balances from a DC deck.
+     - rows top_pull_up_error, top_pull_down_error, top_strap_shift_pull_up and
+       top_strap_shift_pull_down at every corner of ``signoff/core.toml``
+   * - 30
+     - serious
+     - The integrator's route from the ZQ pin to the bond pad carries the search current inside
+       the loop, and 300 um of metal3 would add about 2%. A separate sense pin only changes
+       the sign.
+     - The macro abuts its ZQ pad. The datasheet asks for at most 0.5 ohm from the ZQ pin to
+       the bond pad and no series resistor in the pad's protection.
+     - ``make zq-route``, the calibrate deck on the drawn top with 2 ohm in ZQ
+       (``doc/runs/zq_route_tt.txt``)
+   * - 31
+     - serious
+     - vref is made against the macro's VSS while the reference returns to board ground, so
+       10 mV between them moves the pull-up by about -1.2% at 1.62 V, and the pull-down with
+       it.
+     - A term in the error budget. The ladder's VSS has its own strap that carries only the
+       ladder's current, and the datasheet states the sensitivity and the routing rule for VSS.
+     - ``make ground-offset``, the calibrate deck on the drawn top at ss_hot with 10 mV of
+       ground offset (``doc/runs/ground_offset_ss_hot.txt``)
+
+The drawn floorplan departs from the plan's in two places. B is placed beside C, mirrored, and
+not above it, so that the three replicas share one row whose inputs all face the logic edge.
+B's output spine then faces C's, and npd is one short strap between them. The ladder's VSS is
+tapped on C's source spine rather than at the VSS pin, as its OVDD is tapped on the joined
+sources of A and B, so that C's feed drop moves vref by the same fraction as npd. No replica
+supply feed is then left outside the ladder's taps, and only the three output straps are
+resistor devices.

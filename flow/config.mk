@@ -23,6 +23,11 @@ export CORE_UTILIZATION = 40
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.65
 
+# pins
+# the analog-facing pins take every metal2 track, the pitch of rawl_analog's own pins
+export IO_CONSTRAINTS = $(RAWL_FLOW)/pins.tcl
+export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
+
 export NUM_CORES = 2
 
 # clock tree

@@ -53,5 +53,8 @@ for corner in slow fast typical; do
   fi
 done
 
+# analog-facing pins, in rawl_analog's order on the top edge
+python3 "$root/flow/pin_order.py" "$results/6_final.def" || status=1
+
 python3 "$root/flow/read_reports.py" "$work" || status=1
 exit $status

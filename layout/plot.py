@@ -1,4 +1,4 @@
-# generates doc/core.png, a plot of the drawn cells, from build/gds
+# generates doc/core.png, a plot of the drawn cells, and doc/top.png, the drawn analog top, from build/gds
 import os
 import sys
 
@@ -48,5 +48,26 @@ def main(target=os.path.join(ROOT, "doc", "core.png"), width=1200):
     view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
 
 
+def analog_top(target=os.path.join(ROOT, "doc", "top.png"), width=900):
+    """the whole macro, with the upper metals that carry its routes and straps"""
+    path = os.path.join(GDS, "rawl_analog.gds")
+    if not os.path.exists(path):
+        sys.exit(f"plot: {path} is missing; run make layout first")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    view.load_layout(path)
+    view.load_layer_props(LAYER_PROPERTIES)
+    shown = SHOWN | {(71, 20), (71, 13)}
+    for properties in view.each_layer():
+        properties.visible = (properties.source_layer, properties.source_datatype) in shown
+    view.max_hier()
+    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    height = int(width * box.height() / box.width())
+    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
+
+
 if __name__ == "__main__":
     main()
+    analog_top()

@@ -20,6 +20,7 @@ LAYERS = {
     "met3": (70, 20),
     "via3": (70, 44),
     "met4": (71, 20),
+    "met4_resistor": (71, 13),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
@@ -318,6 +319,25 @@ def via_block(x1, y1, x2, y2, level=1):
     rect(lower, x1, y1, x2, y2)
     rect(upper, x1, y1, x2, y2)
     cuts(cut, x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
+
+
+def via3(x, y):
+    # pads of 0.5 um keep a lone via3 above the metals' minimum area
+    centred("via3", x, y, 0.2, 0.2)
+    centred("met3", x, y, 0.5, 0.5)
+    centred("met4", x, y, 0.5, 0.5)
+
+
+def instance(name, x, y, mirror=False):
+    """a drawn cell from build/gds placed at (x, y), mirrored about its own y axis where asked"""
+    cell = layout.cell(name)
+    if cell is None:
+        source = db.Layout()
+        source.read(os.path.join(OUTPUT, name + ".gds"))
+        cell = layout.create_cell(name)
+        cell.copy_tree(source.top_cell())
+    rotation = db.Trans.M90 if mirror else db.Trans.R0
+    top.insert(db.CellInstArray(cell.cell_index(), db.Trans(rotation, nm(x), nm(y))))
 
 
 def pin(text, layer, x1, y1, x2, y2):

@@ -1,13 +1,17 @@
-"""Known-answer runs of the replica, offset, ladder, calibrate and sense decks on stand-in cells from tests/cases."""
+"""Known-answer runs of the replica, offset, ladder, calibrate, sense, wiring and straps decks on stand-in cells from tests/cases."""
+import math
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "bench"))
+import model  # noqa: E402
 FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)")
 
 
@@ -316,3 +320,86 @@ def test_ron_open_gives_no_figure(tmp_path):
     assert not [name for name in figures if name.startswith("ron_")]
     assert "the pull-up unit does not conduct at 50% of OVDD" in output
     assert "the pull-down unit does not conduct at 50% of OVDD" in output
+
+
+@pytest.mark.parametrize("case, straps", [("wiring_known.spice", (0.5, 0.2, 0.3)),
+                                          ("wiring_rotated.spice", (0.3, 0.5, 0.2))])
+def test_wiring_known(tmp_path, case, straps):
+    figures, output = run_deck("wiring.sp", case, tmp_path)
+    for name, ohm in zip(model.WIRING_FIGURES, straps):
+        assert figures[name] == pytest.approx(ohm, rel=0.01)
+    assert model.take(model.read_figures(output), model.WIRING_FIGURES, "wiring") == pytest.approx(
+        dict(zip(model.WIRING_FIGURES, straps)), rel=0.01)
+
+
+@pytest.mark.parametrize("case, name", [("wiring_open.spice", "r_wire_c_ohm"),
+                                        ("wiring_no_zqa.spice", "r_wire_a_ohm")],
+                         ids=["rnc open", "zqa missing"])
+def test_wiring_open_strap_is_refused(tmp_path, case, name):
+    figures, output = run_deck("wiring.sp", case, tmp_path)
+    assert figures[name] == "failed"
+    with pytest.raises(model.BenchError, match=name):
+        model.take(model.read_figures(output), model.WIRING_FIGURES, "wiring")
+
+
+# straps deck stand-ins: A and B 2.5 mS + code 0.1 mS, C 2.0 mS + code 0.1 mS, at codes 18 and 20
+G_A = 2.5e-3 + 18 * 0.1e-3
+G_C = 2.0e-3 + 20 * 0.1e-3
+
+
+@pytest.mark.parametrize("case, rza, rnb, rnc, pull_up_pct, pull_down_pct",
+                         [("straps_a.spice", 2.4, 0, 0, -1.0, -1.0),
+                          ("straps_b.spice", 0, 2.4, 0, 0, 1.0),
+                          ("straps_c.spice", 0, 0, 2.4, 0, -1.0),
+                          ("straps_b_above_c.spice", 0.24, 1.2, 0.48, -0.1, 0.2),
+                          ("straps_c_above_b.spice", 0.24, 0.48, 1.2, -0.1, -0.4)])
+def test_straps_known(tmp_path, case, rza, rnb, rnc, pull_up_pct, pull_down_pct):
+    figures, _ = run_deck("straps.sp", case, tmp_path)
+    assert figures["i_a_ma"] == pytest.approx(1e3 * 1.8 / (1 / G_A + rza + 240), rel=1e-4)
+    assert figures["i_b_ma"] == pytest.approx(1e3 * 1.8 / (1 / G_A + rnb + rnc + 1 / G_C), rel=1e-4)
+    assert figures["r_strap_a_ohm"] == pytest.approx(rza, abs=1e-4)
+    assert figures["r_strap_b_ohm"] == pytest.approx(rnb, abs=1e-4)
+    assert figures["r_strap_c_ohm"] == pytest.approx(rnc, abs=1e-4)
+    assert figures["strap_shift_pu_pct"] == pytest.approx(pull_up_pct, abs=1e-4)
+    assert figures["strap_shift_pd_pct"] == pytest.approx(pull_down_pct, abs=1e-4)
+
+
+@pytest.mark.parametrize("case, message", [("straps_no_npdb.spice", "r_strap_b_ohm is -1E+30 ohm"),
+                                           ("straps_open_a.spice", "replica A carries 0 mA")],
+                         ids=["npdb missing", "rza open"])
+def test_straps_without_a_strap_give_no_shift(tmp_path, case, message):
+    figures, output = run_deck("straps.sp", case, tmp_path)
+    assert "strap_shift_pu_pct" not in figures
+    assert "strap_shift_pd_pct" not in figures
+    assert message in output
+
+
+# calibrate deck on a stand-in with fine codes: A and B 3.95 mS + code 6 uS behind a 1.5 ohm strap,
+# C 3.90 mS + code 6 uS, the driver units alike; each search ends on the strongest code that still
+# leaves its sense point at or below OVDD/2
+CALIBRATE_PARAMETERS = ".param rzq=240 zq_route=0 ground_offset=0"
+
+
+def stand_in_codes(zq_route, ground_offset, vdd=1.8):
+    reference = (240 + zq_route) * (vdd / 2) / (vdd / 2 + ground_offset)
+    code_pu = math.floor((1 / (reference - 1.5) - 3.95e-3) / 6e-6)
+    code_pd = math.floor((3.95e-3 + 6e-6 * code_pu - 3.90e-3) / 6e-6)
+    return code_pu, code_pd
+
+
+@pytest.mark.parametrize("zq_route, ground_offset, codes", [(0, 0, (40, 48)), (2, 0, (34, 42)), (0, 0.01, (48, 56))],
+                         ids=["plain", "route 2 ohm", "ground 10 mV"])
+def test_calibrate_reference_offsets(tmp_path, zq_route, ground_offset, codes):
+    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
+        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
+    parameters = f".param rzq=240 zq_route={zq_route} ground_offset={ground_offset}"
+    figures, _ = run_deck("calibrate.sp", "straps_calibrate.spice", tmp_path,
+                          replace=[(CALIBRATE_PARAMETERS, parameters)])
+    assert stand_in_codes(zq_route, ground_offset) == codes
+    levels = final_levels(tmp_path)
+    assert not levels["v(alarm)"]
+    assert (final_code(levels, "code_pu"), final_code(levels, "code_pd")) == codes
+    pull_up_ohm = 1 / (3.95e-3 + 6e-6 * codes[0])
+    pull_down_ohm = 1 / (3.90e-3 + 6e-6 * codes[1])
+    assert figures["pu_error_pct"] == pytest.approx(100 * (pull_up_ohm - 240) / 240, abs=0.01)
+    assert figures["pd_error_pct"] == pytest.approx(100 * (pull_down_ohm - 240) / 240, abs=0.01)

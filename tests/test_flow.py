@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -8,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "flow"))
+import pin_order  # noqa: E402
 import read_reports  # noqa: E402
 
 # where a run keeps each report, and the stand-in for it
@@ -92,3 +94,107 @@ def test_reader_fails_without_a_report(tmp_path):
     assert "slack_fast_ns" not in figures
     assert "slack_slow_ns" in figures
     assert "timing_fast.rpt" in errors
+
+
+# analog-facing pins
+ORDERED_DEF = CASES / "flow_pins_ordered.def"
+
+
+def edited_def(folder, old, new):
+    text = ORDERED_DEF.read_text()
+    assert old in text
+    path = folder / "pins.def"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_analog_pins_follow_the_ports():
+    declarations = re.findall(r"^\s*(?:input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)",
+                              (ROOT / "rtl" / "rawl_fsm.sv").read_text(), re.MULTILINE)
+    ports = []
+    for high, low, name in declarations:
+        if high:
+            ports += [f"{name}[{bit}]" for bit in range(int(high), int(low) - 1, -1)]
+        else:
+            ports.append(name)
+    names = pin_order.analog_pins()
+    assert len(names) == 26
+    assert [port for port in ports if port in names] == names
+
+
+def test_pins_in_order():
+    centres = pin_order.top_edge_order(ORDERED_DEF, pin_order.analog_pins())
+    assert centres[0] == pytest.approx(10.23)
+    assert centres[-1] == pytest.approx(10.23 + 25 * 0.46)
+
+
+def test_swapped_pins_fail():
+    with pytest.raises(pin_order.PinError, match=r"pub_on\[2\] is not right of pub_on\[3\]"):
+        pin_order.top_edge_order(CASES / "flow_pins_swapped.def", pin_order.analog_pins())
+
+
+def test_reversed_list_fails():
+    with pytest.raises(pin_order.PinError, match="not right of"):
+        pin_order.top_edge_order(ORDERED_DEF, pin_order.analog_pins()[::-1])
+
+
+@pytest.mark.parametrize("pitch_um", [0.23, 0.92])
+def test_other_pitch_fails(pitch_um):
+    with pytest.raises(pin_order.PinError, match="um right of"):
+        pin_order.top_edge_order(ORDERED_DEF, pin_order.analog_pins(), pitch_um=pitch_um)
+
+
+def test_pin_on_another_layer_fails(tmp_path):
+    path = edited_def(tmp_path, "+ NET cmp_en + DIRECTION OUTPUT + USE SIGNAL\n      + PORT\n        + LAYER met2",
+                      "+ NET cmp_en + DIRECTION OUTPUT + USE SIGNAL\n      + PORT\n        + LAYER met3")
+    with pytest.raises(pin_order.PinError, match="cmp_en is on met3"):
+        pin_order.top_edge_order(path, pin_order.analog_pins())
+
+
+def test_pin_off_the_top_edge_fails(tmp_path):
+    path = edited_def(tmp_path, "+ PLACED ( 10230 50362 ) N", "+ PLACED ( 10230 50000 ) N")
+    with pytest.raises(pin_order.PinError, match="clk is on met2"):
+        pin_order.top_edge_order(path, pin_order.analog_pins())
+
+
+def test_host_pin_on_the_top_edge_fails(tmp_path):
+    path = edited_def(tmp_path, "+ PLACED ( 14830 242 ) N", "+ PLACED ( 30000 50362 ) N")
+    with pytest.raises(pin_order.PinError, match="done is on the top edge"):
+        pin_order.top_edge_order(path, pin_order.analog_pins())
+
+
+def test_missing_pin_fails(tmp_path):
+    path = edited_def(tmp_path, "- sense_pd + NET sense_pd", "- sense_pd_b + NET sense_pd_b")
+    with pytest.raises(pin_order.PinError, match=r"no pin sense_pd\b"):
+        pin_order.top_edge_order(path, pin_order.analog_pins())
+
+
+def test_unplaced_pin_fails(tmp_path):
+    path = edited_def(tmp_path, "\n        + PLACED ( 10690 50362 ) N ;", " ;")
+    with pytest.raises(pin_order.PinError, match="cmp is not placed"):
+        pin_order.top_edge_order(path, pin_order.analog_pins())
+
+
+@pytest.mark.parametrize("old, new", [
+    ("PINS 30 ;", "PINS 31 ;"),
+    ("+ PLACED ( 10690 50362 ) N ;", "+ PLACED ( 10690 ) N ;"),
+    ("+ PLACED ( 10690 50362 ) N ;", "+ PLACED ( 10690 50362 ) FS ;"),
+    ("+ DIRECTION INPUT + USE SIGNAL", "+ DIRECTION INPUT + SHAPE FEEDTHRU"),
+    ("DIEAREA ( 0 0 ) ( 50605 50605 ) ;", ""),
+    ("END PINS", "END PIN"),
+])
+def test_garbled_def_fails(tmp_path, old, new):
+    with pytest.raises(pin_order.PinError):
+        pin_order.top_edge_order(edited_def(tmp_path, old, new), pin_order.analog_pins())
+
+
+def test_missing_def_fails(tmp_path):
+    with pytest.raises(pin_order.PinError):
+        pin_order.top_edge_order(tmp_path / "6_final.def", pin_order.analog_pins())
+
+
+@pytest.mark.parametrize("case, status", [("flow_pins_ordered.def", 0), ("flow_pins_swapped.def", 1)])
+def test_pin_check_status(case, status):
+    run = subprocess.run([sys.executable, str(ROOT / "flow" / "pin_order.py"), str(CASES / case)],
+                         capture_output=True, text=True, timeout=60)
+    assert run.returncode == status, run.stderr
