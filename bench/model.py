@@ -80,6 +80,13 @@ def take(figures, names, deck):
     return taken
 
 
+def threshold(offset):
+    """The replica deck's output moved to the comparator's threshold, OVDD/2 + Vos, where every
+    decision is taken. The replicas' secant conductance changes by about 0.07% a millivolt there,
+    which is more than a code's margin at some corners."""
+    return {"vout_offset": offset["offset_mv"] * 1e-3}
+
+
 def model_parameters(replica, wiring, offset, vdd):
     """The model's parameters: Gm with the half finger off, Gu = (G(63) - G(0))/63, Gh from code 0 with it on."""
     parameters = {"ovdd_v": vdd}
@@ -324,21 +331,27 @@ def run(command, folder, log, timeout):
     return done.stdout
 
 
-def deck_text(name, header, netlist, celsius=None):
-    """The bench deck behind the header; a temperature given here overrides the header's."""
+def deck_text(name, header, netlist, celsius=None, values=None):
+    """The bench deck behind the header; a temperature given here overrides the header's, and
+    values replace the defaults of the deck's own .param lines."""
     lines = (ROOT / "bench" / f"{name}.sp").read_text().splitlines()
     body = [line.replace(COSIM_PATH, "./rawl_cosim.vvp").replace("$ROOT", str(ROOT)) for line in lines[1:]]
+    for key, value in (values or {}).items():
+        default = [index for index, line in enumerate(body) if line.startswith(f".param {key}=")]
+        if len(default) != 1:
+            raise BenchError(f"the {name} deck has no single .param {key}= line")
+        body[default[0]] = f".param {key}={value:.9g}"
     # the last .temp line in a deck is the one that ngspice uses
     moved = [] if celsius is None else [f".temp {celsius:g}"]
     return "\n".join([lines[0], f'.include "{header}"'] + moved + [f'.include "{netlist}"'] + body) + "\n"
 
 
-def run_deck(name, folder, header, netlist, celsius, moved=False):
+def run_deck(name, folder, header, netlist, celsius, moved=False, values=None):
     """One bench deck at the corner of the header, in a folder of its own, checked to run at celsius;
     moved runs it at celsius in place of the header's temperature. Returns ngspice's output."""
     work = folder / (f"{name}_{temperature_label(celsius)}" if moved else name)
     work.mkdir(exist_ok=True)
-    (work / "deck.sp").write_text(deck_text(name, header, netlist, celsius if moved else None))
+    (work / "deck.sp").write_text(deck_text(name, header, netlist, celsius if moved else None, values))
     # one ngspice thread a run, since the benches share the machine
     (work / ".spiceinit").write_text("set num_threads=1\n")
     if name == "calibrate":
@@ -369,13 +382,14 @@ def temperature_sets(folder, header, netlist, vdd, celsius, parameters, wiring, 
             sets[point] = parameters
             continue
         with Timer() as timer:
-            output, _ = run_deck("replica", folder, header, netlist, point, moved=True)
-        times[f"replica at {point:g} C"] = timer
-        replica = take(read_figures(output), REPLICA_FIGURES, f"replica at {point:g} C")
-        with Timer() as timer:
             output, _ = run_deck("offset", folder, header, netlist, point, moved=True)
         times[f"offset at {point:g} C"] = timer
         offset = take(read_figures(output), OFFSET_FIGURES, f"offset at {point:g} C")
+        with Timer() as timer:
+            output, _ = run_deck("replica", folder, header, netlist, point, moved=True,
+                                 values=threshold(offset))
+        times[f"replica at {point:g} C"] = timer
+        replica = take(read_figures(output), REPLICA_FIGURES, f"replica at {point:g} C")
         sets[point] = model_parameters(replica, wiring, offset, vdd)
     return sets
 
@@ -388,7 +402,12 @@ def bench(folder, header, netlist, vdd, corner, celsius):
 
     times = {}
     with Timer() as timer:
-        output, _ = run_deck("replica", folder, header, netlist, celsius)
+        output, _ = run_deck("offset", folder, header, netlist, celsius)
+    times["offset"] = timer
+    offset = take(read_figures(output), OFFSET_FIGURES, "offset")
+
+    with Timer() as timer:
+        output, _ = run_deck("replica", folder, header, netlist, celsius, values=threshold(offset))
     times["replica"] = timer
     replica = take(read_figures(output), REPLICA_FIGURES, "replica")
 
@@ -396,11 +415,6 @@ def bench(folder, header, netlist, vdd, corner, celsius):
         output, _ = run_deck("wiring", folder, header, netlist, celsius)
     times["wiring"] = timer
     wiring = take(read_figures(output), WIRING_FIGURES, "wiring")
-
-    with Timer() as timer:
-        output, _ = run_deck("offset", folder, header, netlist, celsius)
-    times["offset"] = timer
-    offset = take(read_figures(output), OFFSET_FIGURES, "offset")
 
     with Timer() as timer:
         _, work = run_deck("calibrate", folder, header, netlist, celsius)

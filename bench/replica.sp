@@ -1,8 +1,12 @@
 replica cells as drivers, every code at VOUT = OVDD/2
 
+* the model bench moves VOUT to the comparator's threshold, OVDD/2 + Vos
+.param vout_offset=0
+.csparam vout_offset={vout_offset}
+
 vsupply ovdd 0 {vdd}
-vout_p out_p 0 {vdd/2}
-vout_n out_n 0 {vdd/2}
+vout_p out_p 0 {vdd/2 + vout_offset}
+vout_n out_n 0 {vdd/2 + vout_offset}
 
 * code inputs, shared by both cells
 vonh onh 0 {vdd}
@@ -20,7 +24,9 @@ xpull_down ovdd 0 out_n onh on6 on5 on4 on3 on2 on1 on0 rawl_nreplica
 .control
 * Results are kept in the constants plot, and every operating point is destroyed once read.
 let supply = @vsupply[dc]
-let half = supply/2
+let output = supply/2 + vout_offset
+let across_p = supply - output
+let across_n = output
 let r_p = vector(64)
 let r_n = vector(64)
 let r_full_p = 0
@@ -55,8 +61,8 @@ while code < 64
   alter von1 dc = $&level1
   alter von0 dc = $&level0
   op
-  let r_p[code] = half/i(vout_p)
-  let r_n[code] = -half/i(vout_n)
+  let r_p[code] = across_p/i(vout_p)
+  let r_n[code] = -across_n/i(vout_n)
   destroy all
   let code = code + 1
 end
@@ -74,8 +80,8 @@ end
 * codes 63 and 0 with onh off
 alter vonh dc = 0
 op
-let r_full_p = half/i(vout_p)
-let r_full_n = -half/i(vout_n)
+let r_full_p = across_p/i(vout_p)
+let r_full_n = -across_n/i(vout_n)
 destroy all
 alter von5 dc = 0
 alter von4 dc = 0
@@ -84,8 +90,8 @@ alter von2 dc = 0
 alter von1 dc = 0
 alter von0 dc = 0
 op
-let r_main_p = half/i(vout_p)
-let r_main_n = -half/i(vout_n)
+let r_main_p = across_p/i(vout_p)
+let r_main_n = -across_n/i(vout_n)
 destroy all
 
 * monotonicity, each cell and both

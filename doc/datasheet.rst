@@ -719,11 +719,15 @@ Model
 -----
 
 ``model/rawl_model.sv`` stands in for the analog blocks around the unchanged state machine. Each
-replica is a conductance at OVDD/2, G(c, h) = Gm + c Gu + h Gh, in series with its wire to the
-sense point. ZQ and npd follow from the conductance dividers, vref is OVDD/2, and the comparator
-decides at the falling clock edge with the offset Vos and answers td later. The model bench
-(``bench/model.py``) measures Gm, Gu and Gh with the replica deck, the wires with
-``bench/wiring.sp``, Vos and td with the offset deck, runs the calibrate deck for the transistor
+replica is a conductance at the comparator's threshold, G(c, h) = Gm + c Gu + h Gh, in series
+with its wire to the sense point. ZQ and npd follow from the conductance dividers, vref is
+OVDD/2, and the comparator decides at the falling clock edge with the offset Vos and answers td
+later. The model bench (``bench/model.py``) measures Vos and td with the offset deck first, then
+Gm, Gu and Gh with the replica deck's outputs held at OVDD/2 + Vos, where every decision is
+taken. The replicas' secant conductance changes by about 0.07% a millivolt there, and with the
+drawn top's straps of a few milliohms the model taken at OVDD/2 missed the transistors' pull-up
+code at ss_hot by one, where the balance lay 7 uV from a code edge. It measures the wires with
+``bench/wiring.sp``, runs the calibrate deck for the transistor
 codes, and then runs the model at 240 ohm and over 216 to 264 ohm in 1% steps, open and shorted.
 
 .. list-table:: Model bench (M, T; ``make model-parameters`` at 38ba6a1)
@@ -884,9 +888,8 @@ at commit d5d0df1.
      - 125
      - 287 fF
 
-The five cells total 9940 um^2. The routes between them are still estimates in
-``spice/rawl_analog.spice`` (metal4 from replica A to the pad and between B and C, and the wire
-capacitance of every route between cells), because no top cell is drawn yet.
+The five cells total 9940 um^2. The top cell that joins them, rawl_analog, is described under
+Analog top below.
 
 Each replica is three rows of unit fingers, every finger its own gate. Legs 32 to 4 are placed
 in groups of four symmetric about the array's centre in rows and columns, leg 2 and the half
@@ -942,3 +945,173 @@ vrefs sits at vref for the whole search, so its load sets no settling.
 
    The drawn comparator, ladder, sense gates, pull-up replica and pull-down replica, left to
    right (``make plot`` at commit d5d0df1).
+
+Analog top
+----------
+
+rawl_analog joins the five drawn cells into one block of 145.5 um x 134.0 um (19,497 um^2).
+It is drawn by ``layout/rawl_analog.py``, which places the cells as instances and writes every
+route between them as explicit rectangles and vias. The abstract, ``build/lef/rawl_analog.lef``,
+is written by Magic from the GDS (``layout/lef.tcl``): the pins are their drawn pin shapes, and
+metal1 to metal4 are obstructed elsewhere, so the SoC may route over the block on metal5 only.
+
+.. figure:: top.png
+
+   rawl_analog as drawn (``make plot`` at commit @TOPCOMMIT@). Bottom to top: the logic pins
+   and their channel under the VSS strap, the replicas A, B and C, the OVDD strap, then the
+   ladder, the sense cell and the comparator above it.
+
+The three replicas share one row above the logic pins, so that all their inputs face the logic
+edge. A sits on the pad side with its output spine next to the ZQ pin. B is mirrored, so that its
+source spine meets A's and its output spine faces C's, and npd is one short strap between B and
+C with the sense tap at its middle. The ladder, the sense cell and the comparator sit above the
+OVDD strap. vsen and vrefs leave the sense cell's top and run to the comparator's inp and inn as
+one pair of metal2 tracks of equal length with a VSS track on each outer side, and vref crosses
+both once on its way to the ladder. CLK, CMP_EN and CMP reach the comparator over its top and
+down its far side, so none of them runs beside the pair.
+
+Pins
+~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 14 60
+
+   * - Pin
+     - Layer
+     - Place
+   * - zq
+     - metal4
+     - left edge, x 0 to 2.0 um, y 29.2 um to 42.3 um; the pad edge
+   * - ovdd
+     - metal4
+     - the strap between the rows, y 50.0 um to 55.0 um, x 0 to 141.9 um
+   * - vss
+     - metal4
+     - the strap over the logic channel (y 0.6 um to 17.5 um), the strap along the top edge
+       (y 131.0 um to 134.0 um) and the column along the right edge that joins them
+   * - clk, cmp, pua_on6 to pua_on0, pub_on6 to pub_on0, pdn_on6 to pdn_on0, sense_pu,
+       sense_pd, cmp_en
+     - metal2
+     - bottom edge, in this order from x = 34.00 um in steps of 0.46 um (the sky130hd metal2
+       pitch), each 0.14 um wide and 0.5 um deep
+
+The flow places rawl_fsm's matching pins on its top edge in the same order and at the same
+pitch (``flow/pins.tcl``, checked on the routed DEF by ``flow/pin_order.py``), so the state
+machine placed under the macro, with its clk pin under the macro's, reaches every pin by a
+straight metal2 wire. The onh inputs of the replicas are tied inside: A's and C's to VSS, B's to
+OVDD.
+
+Straps and currents
+~~~~~~~~~~~~~~~~~~~
+
+Up to 4.6 mA (0.99 V across 216 ohm at 1.98 V) flows in a search path. The straps that carry it
+between a replica and its balance point are metal4 under the kit's metal4 resistor marker, so
+that the schematic, LVS and the capacitance-only extraction all hold them as
+sky130_fd_pr__res_generic_m4. Every supply feed of a replica is shared with one of the ladder's
+taps: the ladder's OVDD is tapped where the sources of A and B join, and its VSS on C's source
+spine, each by a metal3 strap that carries only the ladder's 50 uA. A feed drop then moves vref
+by the same fraction as the balance point and cancels, so no feed is in the loop.
+
+Electromigration limits are the kit's DC average figures at 90 C (6.8 mA/um for metal3 and
+metal4). The resistances are from the wiring deck on the schematic at tt (@WIRINGRUN@), and for
+plain metal from the drawn geometry at 47 mohm/sq.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 14 16 14 14
+
+   * - Strap
+     - Layer
+     - Width x length
+     - Resistance
+     - Current
+     - Limit
+   * - rza, A's output to the ZQ pin
+     - metal4
+     - 13.1 um x 1.62 um
+     - 5.7 mohm
+     - 4.6 mA
+     - 89 mA
+   * - rnb and rnc, B and C to the npd tap
+     - metal4
+     - 13.1 um x 2.0 um
+     - 7.0 mohm each
+     - 4.6 mA
+     - 89 mA
+   * - A and B sources to the OVDD strap
+     - metal4
+     - 7.0 um x 11.0 um
+     - 74 mohm, cancelled by the ladder's tap
+     - 4.6 mA
+     - 48 mA
+   * - C's source to the VSS strap
+     - metal4
+     - 3.9 um x 7.1 um
+     - 86 mohm, cancelled by the ladder's tap
+     - 4.6 mA
+     - 27 mA
+   * - ladder OVDD tap
+     - metal3
+     - 2.0 um and 1.0 um, 28 um in all
+     - 0.95 ohm and one via1 and via2
+     - 50 uA
+     - 6.8 mA
+   * - ladder VSS tap
+     - metal3
+     - 2.0 um, 93 um in all
+     - 2.19 ohm and one via1 and via2
+     - 50 uA
+     - 13.6 mA
+
+The two taps' via stacks are alike, so their drops (about 0.4 mV each) cancel in vref. The
+taps' metal leaves about 60 uV more on the VSS side, which moves vref by about 30 uV and a code's
+balance by about 0.007%. The strap rows of ``signoff/core.toml`` judge the drawn straps' shift
+of both balances with a DC deck on the extracted top (``bench/straps.sp``, replica A at code 18,
+B at 18 against C at 20).
+
+@STRAPTABLE@
+
+Results on the extracted top
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The calibrate deck runs on the whole extracted macro, routes included, in
+``signoff/core.toml`` (@CALRUN@). The leaf-extracted figures are those of
+``signoff/rawl.toml`` (README results), where the five cells are extracted alone and joined by
+the schematic.
+
+@CALTABLE@
+
+Wire loads
+~~~~~~~~~~
+
+The schematic held estimated wire capacitors until the top was drawn. The table gives each
+estimate beside the extracted capacitance of its net on the whole top, and beside the routes'
+own share, which is the top's figure less the extracted figures of the cells on that net
+(``doc/wire_loads.py`` on the netlists of ``signoff extract signoff/core.toml`` at commit
+@TOPCOMMIT@). The strap resistors split ZQ and npd from the replicas' outputs, so zq and npd
+hold the routes to the sense cell only.
+
+@WIRETABLE@
+
+vsen and vrefs differ by 0.27 fF in their routes' share and by 1.86 fF in all. The control
+lines' routes are longer than the estimates, mostly because the logic channel lies under the
+metal4 VSS strap, and cmp now carries about 61 fF. The calibrate deck on the extracted top
+reaches the same codes as the leaf-extracted deck at every corner.
+
+Integration
+~~~~~~~~~~~
+
+- ZQ: the route from the ZQ pin to the bond pad carries the search current inside the loop,
+  because the sense gate taps the pin. The search sets A plus that route to 240 ohm, so the
+  drivers end high by the route's share of 240 ohm, about +0.42% an ohm. Abut the ZQ pad, keep at
+  most 0.5 ohm from the ZQ pin to the bond pad, and use a pad whose protection has no series
+  resistor. @ZQRUN@
+- VSS: vref is made against the macro's VSS while the reference returns to board ground. With
+  the macro's VSS a volt dG above the reference's ground, the pull-up balance moves by about
+  -2 dG/OVDD (-1.2% for 10 mV at 1.62 V), and the pull-down follows through B. No OVDD term
+  cancels it. Bring the macro's VSS to the interface's ground pads on a strap that carries no
+  other block's current. @GROUNDRUN@
+- Supplies: drop the metal5 grid onto the OVDD strap and both VSS straps. The macro draws
+  3.5 mA at most on average during a calibration, with 4.6 mA peaks in a search path.
+- Routing: metal1 to metal4 are obstructed over the whole block except at the pins.

@@ -239,6 +239,38 @@ Window on a withdrawn request's grant
    The clock gate's instance of the kit's dlclkp cell was named ``cell``, a SystemVerilog
    keyword, which Icarus accepted and the flow's slang front end refused. It is named ``icg``.
 
+Analog top
+----------
+
+Staggered via pads too close in the control columns
+   The five control columns right of C are 0.68 um apart, and their met2-to-met3 vias first sat
+   0.45 um apart in height, so the 0.4 um met3 pads of neighbouring columns came 0.29 um apart
+   corner to corner (m3.2, KLayout and Magic). The vias now step 0.7 um.
+
+Lone via3 pads under the metal3 minimum area
+   A via stack from a driver rail to the VSS strap, and the sense cell's supply stack, left a
+   met3 pad of 0.4 um x 0.37 um, below the 0.24 um^2 minimum (m3.6). Every via3 and stack now
+   draws 0.5 um pads.
+
+Wide metal4 feed at the narrow spacing
+   The OVDD feed from the joined sources of A and B is 7 um wide, and at 0.3 um from A's and B's
+   output combs it broke the 0.4 um spacing that metal4 wider than 3 um needs (m4.5ab). It is
+   now 7.0 um wide with 0.4 um each side.
+
+OVDD strap drawn as pin only
+   When the supply straps became whole pins, the OVDD strap kept its pin shape but lost its
+   drawn metal4, and LVS found the cells' wells and sources apart from the ovdd port. The strap
+   is drawn again under its pin.
+
+Model pull-up code one off at ss_hot
+   With the drawn straps of a few milliohms in place of the 0.23 ohm estimate, the model put
+   the pull-up at code 33 and the pull-down at 47 at ss_hot where the transistors give 34 and
+   49, two codes on the pull-down against a limit of one (``make model-parameters`` on the
+   drawn straps, before the fix). The model took each replica's conductance at OVDD/2, but every
+   decision is made at OVDD/2 + Vos, and the pfet replica's secant resistance there is about
+   0.04% higher; code 34 had sat 7 uV on the too-strong side of the threshold. The replica deck
+   now takes an output offset, and the model bench runs it at the offset deck's Vos.
+
 Calibrate bench
 ---------------
 

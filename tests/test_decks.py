@@ -77,6 +77,18 @@ def test_replica_known(tmp_path):
     assert figures["half_unit_n_ratio"] == pytest.approx(0.5, abs=1e-3)
 
 
+def test_replica_known_off_centre(tmp_path):
+    # linear stand-ins read the same resistances with the outputs 0.2 V above OVDD/2; taking
+    # OVDD/2 across either cell would read the pull-up 29% high and the pull-down 18% low
+    figures, _ = run_deck("replica.sp", "replica_known.spice", tmp_path,
+                          replace=[(".param vout_offset=0", ".param vout_offset=0.2")])
+    assert figures["r_main_p_ohm"] == pytest.approx(400, rel=1e-3)
+    assert figures["r_main_n_ohm"] == pytest.approx(500, rel=1e-3)
+    assert figures["r_full_p_ohm"] == pytest.approx(1 / 8.8e-3, rel=1e-3)
+    assert figures["bracket_p_code"] == 16
+    assert figures["bracket_n_code"] == 42
+
+
 def test_replica_cells_exchanged(tmp_path):
     # the larger step, the stronger main device and the weaker full code now come from the other cell
     figures, _ = run_deck("replica.sp", "replica_reversed.spice", tmp_path)

@@ -440,3 +440,16 @@ def test_drift_figures_count_updates_and_alarms():
     assert figures["tracking_updates"] == 3
     assert figures["tracking_short_cals"] == 5
     assert figures["tracking_alarms"] == 1
+
+
+def test_deck_values_replace_the_default(tmp_path):
+    text = model.deck_text("replica", tmp_path / "header.spice", tmp_path / "cells.spice",
+                           values=model.threshold({"offset_mv": -0.5}))
+    assert ".param vout_offset=-0.0005\n" in text
+    assert ".param vout_offset=0\n" not in text
+
+
+def test_deck_values_refuse_a_parameter_the_deck_lacks(tmp_path):
+    with pytest.raises(model.BenchError):
+        model.deck_text("wiring", tmp_path / "header.spice", tmp_path / "cells.spice",
+                        values={"vout_offset": 0.001})
