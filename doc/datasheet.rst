@@ -292,7 +292,8 @@ the model's parameters interpolated quadratically between replica and offset run
 85 C, and runs one short calibration at each step on the state machine's own 1024-cycle
 interval. Each is judged as its window ends, the pull-up against a full calibration's code and
 the pull-down against a search against copy B at the tracked pull-up code. From ``make
-model-parameters`` at commit 51cb472, over 421 short calibrations at each corner:
+model-parameters`` at commit 071d28e, with the replicas measured at the comparator's threshold
+(Model, below), over 421 short calibrations at each corner:
 
 .. list-table:: Drift record (model)
    :header-rows: 1
@@ -305,23 +306,23 @@ model-parameters`` at commit 51cb472, over 421 short calibrations at each corner
      - ALARM
    * - tt
      - 0 LSB
-     - 1 LSB
+     - 0 LSB
      - 56
      - 0
    * - ss_hot
      - 0 LSB
      - 0 LSB
-     - 90
+     - 98
      - 0
    * - ff_cold
      - 0 LSB
-     - 1 LSB
-     - 36
+     - 0 LSB
+     - 34
      - 0
    * - ss_cold
      - 0 LSB
      - 0 LSB
-     - 90
+     - 98
      - 0
 
 ss_hot and ss_cold share their process and supply, so their records are the same, as are those
@@ -329,11 +330,12 @@ of ff_cold and the fast, hot, high-supply crossing, which ``signoff/crossing.tom
 
 .. figure:: model_drift.png
 
-   The drift record of each corner (``make plots`` at commit 3dfc56c, whose model parameters
-   equal those of 51cb472). ss_hot's record is ss_cold's and lies under it.
+   The drift record of each corner (``make plots`` at commit 3dfc56c, with the model's
+   parameters of 51cb472, taken at OVDD/2 before the top was drawn; the table above is the later
+   record). ss_hot's record is ss_cold's and lies under it.
 
-Between windows the analog blocks are off. With TRACK high the state machine draws 7.16 uA and
-with TRACK low 3.40 uA (State machine, below). The analog blocks draw 0.005 uA to 0.034 uA after
+Between windows the analog blocks are off. With TRACK high the state machine draws 7.15 uA and
+with TRACK low 3.41 uA (State machine, below). The analog blocks draw 0.005 uA to 0.034 uA after
 a full calibration (idd_idle_ua of the calibrate bench on extracted cells, ``make ron`` at
 commit 9b4765f), and
 10 nA to 58 nA, highest at ss_hot, averaged over the 400 ns before each grant in the waveforms
@@ -379,7 +381,8 @@ cells are drawn and simulated extracted (capacitance only), with estimated wire 
 routes between them, and the calibrate bench co-simulates the state machine in Icarus through
 d_cosim. Source names the netlist: T for transistors (the five extracted cells), X for one
 extracted cell alone, M for the real-number model, L for the state machine in Icarus and F for the
-routed standard-cell block.
+routed standard-cell block. The drawn top's own figures, from the whole extracted macro, are
+under Analog top.
 
 .. list-table:: Binding rows of the specification
    :header-rows: 1
@@ -727,10 +730,10 @@ Gm, Gu and Gh with the replica deck's outputs held at OVDD/2 + Vos, where every 
 taken. The replicas' secant conductance changes by about 0.07% a millivolt there, and with the
 drawn top's straps of a few milliohms the model taken at OVDD/2 missed the transistors' pull-up
 code at ss_hot by one, where the balance lay 7 uV from a code edge. It measures the wires with
-``bench/wiring.sp``, runs the calibrate deck for the transistor
-codes, and then runs the model at 240 ohm and over 216 to 264 ohm in 1% steps, open and shorted.
+``bench/wiring.sp``, runs the calibrate deck for the transistor codes, and then runs the model
+at 240 ohm and over 216 to 264 ohm in 1% steps, open and shorted.
 
-.. list-table:: Model bench (M, T; ``make model-parameters`` at 38ba6a1)
+.. list-table:: Model bench (M, T; ``make model-parameters`` at 071d28e, and the last row as below)
    :header-rows: 1
    :widths: 16 18 18 16 16 16
 
@@ -755,7 +758,7 @@ codes, and then runs the model at 240 ohm and over 216 to 264 ohm in 1% steps, o
    * - ff_cold
      - 7, 5
      - 7, 5
-     - 11, 9
+     - 10, 8
      - 3, 1
      - 0
    * - ss_cold
@@ -808,9 +811,13 @@ State machine
 
 The state machine is ``rtl/rawl_fsm.sv`` with its clock gates in ``rtl/rawl_clock_gate.sv``.
 Its routed block for sky130_fd_sc_hd (the flow bench, ``flow/run.sh``, the stock OpenROAD flow,
-run on commit 91865fe) has 746 cells in a core of 11962 um^2 and a die of 13134 um^2. The worst
-slack with a 5% derate is 1.049 ns at the slow corner and 0.301 ns (hold) at the fast corner,
-with no routing DRC error, unrouted net or antenna violation. Three clock gates, each the kit's
+``make flow`` at commit 071d28e) has 741 cells in a core of 11962 um^2 and a die of 13134 um^2.
+Its 26 pins toward rawl_analog sit on its top edge in rawl_analog's order at 0.46 um, from clk
+at x 29.67 um to cmp_en at x 41.17 um, and the others on its bottom edge. The worst slack with
+a 5% derate is 0.904 ns at the slow corner and 0.264 ns (hold) at the fast corner, with no
+routing DRC error, unrouted net or antenna violation. The hold slack is 36 ps short of the
+0.3 ns that the flow's hold repair aims at for the 1.98 V corner (it was 0.301 ns before the
+pins were constrained); the row asks for 0. Three clock gates, each the kit's
 sky130_fd_sc_hd__dlclkp cell timed as a gate, run the sequence while a calibration runs, the
 tracking logic while TRACK is high, and the interval counter's 15 upper bits once every 16
 cycles.
@@ -823,16 +830,16 @@ cycles.
      - Current
      - Where it goes
    * - Idle, TRACK low
-     - 3.40 uA
+     - 3.41 uA
      - seven free-running synchroniser flip-flops (reset, START, TRACK) 1.57 uA, three gates
        0.43 uA, clock buffers 1.40 uA
    * - Idle, TRACK high, between short calibrations
-     - 7.16 uA
+     - 7.15 uA
      - ten more flip-flops on the tracking clock (SHORT_START and UPD_ACK synchronisers, the
        grant record, the counter's four low bits) 2.55 uA, their own clock buffers 1.01 uA, the
        gates 0.20 uA more
    * - Running
-     - 86 uA
+     - 87 uA
      - the flow's default activity with the sequence gate open
 
 The idle figures hold every input static and set the gates' enables: all closed with TRACK low,
@@ -843,7 +850,7 @@ no gating keeps them off while a SHORT_START pulse or a grant must be caught.
 
 .. figure:: flow.png
 
-   The routed state machine, metal layers only (``make flow`` at commit 91865fe).
+   The routed state machine, metal layers only (``make flow`` at commit 071d28e).
 
 Drawn cells
 -----------
@@ -957,7 +964,7 @@ metal1 to metal4 are obstructed elsewhere, so the SoC may route over the block o
 
 .. figure:: top.png
 
-   rawl_analog as drawn (``make plot`` at commit @TOPCOMMIT@). Bottom to top: the logic pins
+   rawl_analog as drawn (``make plot`` at commit 071d28e). Bottom to top: the logic pins
    and their channel under the VSS strap, the replicas A, B and C, the OVDD strap, then the
    ladder, the sense cell and the comparator above it.
 
@@ -1005,7 +1012,8 @@ OVDD.
 Straps and currents
 ~~~~~~~~~~~~~~~~~~~
 
-Up to 4.6 mA (0.99 V across 216 ohm at 1.98 V) flows in a search path. The straps that carry it
+A search path carries up to 4.6 mA at balance (0.99 V across 216 ohm at 1.98 V) and under
+6 mA for the first trial code of a search at ff_cold. The straps that carry it
 between a replica and its balance point are metal4 under the kit's metal4 resistor marker, so
 that the schematic, LVS and the capacitance-only extraction all hold them as
 sky130_fd_pr__res_generic_m4. Every supply feed of a replica is shared with one of the ladder's
@@ -1014,8 +1022,8 @@ spine, each by a metal3 strap that carries only the ladder's 50 uA. A feed drop 
 by the same fraction as the balance point and cancels, so no feed is in the loop.
 
 Electromigration limits are the kit's DC average figures at 90 C (6.8 mA/um for metal3 and
-metal4). The resistances are from the wiring deck on the schematic at tt (@WIRINGRUN@), and for
-plain metal from the drawn geometry at 47 mohm/sq.
+metal4). The straps' resistances are the strap deck's at tt (below), and plain metal's are from
+the drawn geometry at 47 mohm/sq.
 
 .. list-table::
    :header-rows: 1
@@ -1031,25 +1039,25 @@ plain metal from the drawn geometry at 47 mohm/sq.
      - metal4
      - 13.1 um x 1.62 um
      - 5.7 mohm
-     - 4.6 mA
+     - 6 mA
      - 89 mA
    * - rnb and rnc, B and C to the npd tap
      - metal4
      - 13.1 um x 2.0 um
      - 7.0 mohm each
-     - 4.6 mA
+     - 6 mA
      - 89 mA
    * - A and B sources to the OVDD strap
      - metal4
      - 7.0 um x 11.0 um
      - 74 mohm, cancelled by the ladder's tap
-     - 4.6 mA
+     - 6 mA
      - 48 mA
    * - C's source to the VSS strap
      - metal4
      - 3.9 um x 7.1 um
      - 86 mohm, cancelled by the ladder's tap
-     - 4.6 mA
+     - 6 mA
      - 27 mA
    * - ladder OVDD tap
      - metal3
@@ -1070,17 +1078,88 @@ balance by about 0.007%. The strap rows of ``signoff/core.toml`` judge the drawn
 of both balances with a DC deck on the extracted top (``bench/straps.sp``, replica A at code 18,
 B at 18 against C at 20).
 
-@STRAPTABLE@
+.. list-table:: Strap shift on the extracted top (``signoff sim signoff/core.toml straps`` at commit 071d28e; limit 0.2% each)
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - rza
+     - rnb, rnc
+     - Pull-up shift
+     - Pull-down shift
+   * - tt
+     - 5.70 mohm
+     - 7.04 mohm
+     - -0.0024%
+     - -0.0024%
+   * - ss_hot
+     - 7.89 mohm
+     - 9.74 mohm
+     - -0.0033%
+     - -0.0033%
+   * - ff_cold
+     - 4.03 mohm
+     - 4.97 mohm
+     - -0.0017%
+     - -0.0017%
+   * - ss_cold
+     - 5.53 mohm
+     - 6.82 mohm
+     - -0.0023%
+     - -0.0023%
+
+rnb and rnc are drawn alike, so they cancel in the pull-down balance, and both shifts are A's
+strap alone. The resistances differ by corner because the kit's metal4 sheet resistance follows
+the corner's resistor setting and temperature.
 
 Results on the extracted top
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The calibrate deck runs on the whole extracted macro, routes included, in
-``signoff/core.toml`` (@CALRUN@). The leaf-extracted figures are those of
+``signoff/core.toml`` (``signoff sim signoff/core.toml calibrate`` at commit 071d28e, against ``signoff sim
+signoff/rawl.toml calibrate`` at the same commit). The leaf-extracted figures are those of
 ``signoff/rawl.toml`` (README results), where the five cells are extracted alone and joined by
 the schematic.
 
-@CALTABLE@
+.. list-table:: Calibration on the extracted top and on the leaf-extracted cells
+   :header-rows: 1
+   :widths: 14 14 18 18 18 18
+
+   * - Corner
+     - Codes
+     - Pull-up error, top
+     - Pull-down error, top
+     - Pull-up, pull-down, leaf cells
+     - Sense residue, top
+   * - tt
+     - 18, 20
+     - -0.32%
+     - -0.22%
+     - -0.32%, -0.22%
+     - 0.54 uV, 0.61 uV
+   * - ss_hot
+     - 34, 49
+     - -0.65%
+     - -1.16%
+     - -0.65%, -1.16%
+     - 0.70 uV, 0.63 uV
+   * - ff_cold
+     - 7, 5
+     - -1.13%
+     - -1.87%
+     - -1.13%, -1.87%
+     - 0.70 uV, 0.66 uV
+   * - ss_cold
+     - 50, 27
+     - +0.61%
+     - +0.21%
+     - +0.61%, +0.21%
+     - 0.63 uV, 0.64 uV
+
+Both netlists reach the same codes and the same errors to the printed digits at every corner,
+because the drawn straps (a few milliohms) and the routes' capacitance move no balance by a
+measurable fraction of a step. The average OVDD current during a run is 2.60 mA (ss_cold) to
+3.51 mA (ff_cold) and the idle current after DONE 0.006 uA to 0.034 uA, as on the leaf cells.
 
 Wire loads
 ~~~~~~~~~~
@@ -1089,10 +1168,65 @@ The schematic held estimated wire capacitors until the top was drawn. The table 
 estimate beside the extracted capacitance of its net on the whole top, and beside the routes'
 own share, which is the top's figure less the extracted figures of the cells on that net
 (``doc/wire_loads.py`` on the netlists of ``signoff extract signoff/core.toml`` at commit
-@TOPCOMMIT@). The strap resistors split ZQ and npd from the replicas' outputs, so zq and npd
+071d28e). The strap resistors split ZQ and npd from the replicas' outputs, so zq and npd
 hold the routes to the sense cell only.
 
-@WIRETABLE@
+.. list-table:: Wire loads (fF)
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Net
+     - Estimate
+     - Extracted, whole net
+     - Routes' share
+   * - zq
+     - 60
+     - 21.5
+     - 16.2
+   * - npd
+     - 40
+     - 13.6
+     - 7.7
+   * - vsen
+     - 15
+     - 23.1
+     - 4.3
+   * - vrefs
+     - 15
+     - 25.0
+     - 4.6
+   * - vref
+     - 20
+     - 26.7
+     - 6.3
+   * - cmp
+     - 10
+     - 61.3
+     - 59.9
+   * - clk
+     - 25
+     - 56.6
+     - 53.9
+   * - cmp_en
+     - 25
+     - 69.3
+     - 59.6
+   * - sense_pu, sense_pd
+     - 8 each
+     - 44.7, 45.0
+     - 37.9, 39.3
+   * - pua_on6 to pua_on0
+     - 8 each
+     - 5.0 to 7.9
+     - 4.4 to 7.2
+   * - pub_on6 to pub_on0
+     - 8 each
+     - 6.2 to 9.9
+     - 5.5 to 9.3
+   * - pdn_on6 to pdn_on0
+     - 8 each
+     - 17.4 to 25.5
+     - 16.7 to 24.8
 
 vsen and vrefs differ by 0.27 fF in their routes' share and by 1.86 fF in all. The control
 lines' routes are longer than the estimates, mostly because the logic channel lies under the
@@ -1106,12 +1240,22 @@ Integration
   because the sense gate taps the pin. The search sets A plus that route to 240 ohm, so the
   drivers end high by the route's share of 240 ohm, about +0.42% an ohm. Abut the ZQ pad, keep at
   most 0.5 ohm from the ZQ pin to the bond pad, and use a pad whose protection has no series
-  resistor. @ZQRUN@
+  resistor.
+  ``make zq-route`` at commit fbd28d8 (``doc/runs/zq_route_tt.txt``) ran the calibrate deck on
+  the extracted top at tt with 2 ohm in ZQ. The target moved by +0.83%, which took both codes
+  one step (18 to 17 and 20 to 19) and the errors from -0.32% and -0.22% to +1.87% and +1.88%.
 - VSS: vref is made against the macro's VSS while the reference returns to board ground. With
-  the macro's VSS a volt dG above the reference's ground, the pull-up balance moves by about
+  the macro's VSS dG volts above the reference's ground, the pull-up balance moves by about
   -2 dG/OVDD (-1.2% for 10 mV at 1.62 V), and the pull-down follows through B. No OVDD term
   cancels it. Bring the macro's VSS to the interface's ground pads on a strap that carries no
-  other block's current. @GROUNDRUN@
+  other block's current.
+  ``make ground-offset`` at commit fbd28d8 ran the deck on the extracted top at ss_hot with the
+  macro's VSS 10 mV and 20 mV above the reference's ground
+  (``doc/runs/ground_offset_ss_hot.txt`` and ``doc/runs/ground_offset_20mv_ss_hot.txt``). At
+  10 mV both codes stayed at 34 and 49, because ss_hot's target sits 0.04% inside code 34 and
+  code 35 needs a move of -1.55%, 12.7 mV by the model's parameters at that corner. At 20 mV both
+  codes moved by one, the pull-up error from -0.65% to -2.22% and the pull-down error from
+  -1.16% to -2.41%.
 - Supplies: drop the metal5 grid onto the OVDD strap and both VSS straps. The macro draws
-  3.5 mA at most on average during a calibration, with 4.6 mA peaks in a search path.
+  3.5 mA at most on average during a calibration, with peaks under 6 mA in a search path.
 - Routing: metal1 to metal4 are obstructed over the whole block except at the pins.

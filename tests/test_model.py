@@ -236,8 +236,8 @@ def fake_decks(monkeypatch, garble=None):
     """run_deck stood in by fixed figures whose main pull-up resistance is 400 ohm plus the temperature."""
     calls = []
 
-    def run_deck(name, folder, header, netlist, celsius, moved=False):
-        calls.append((name, celsius, moved))
+    def run_deck(name, folder, header, netlist, celsius, moved=False, values=None):
+        calls.append((name, celsius, moved) + ((values,) if values else ()))
         if name == "replica":
             text = replica_output(400.0 + celsius)
         else:
@@ -254,8 +254,10 @@ def test_temperature_sets_reuse_the_corner(monkeypatch, tmp_path):
     calls = fake_decks(monkeypatch)
     own = {"marker": 1.0}
     sets = model.temperature_sets(tmp_path, None, None, 1.8, 27.0, own, WIRING, {})
-    assert calls == [("replica", -20.0, True), ("offset", -20.0, True), ("replica", 85.0, True),
-                     ("offset", 85.0, True)]
+    # the replica deck runs at each temperature's own threshold, OVDD/2 + Vos
+    threshold = {"vout_offset": pytest.approx(-0.002)}
+    assert calls == [("offset", -20.0, True), ("replica", -20.0, True, threshold),
+                     ("offset", 85.0, True), ("replica", 85.0, True, threshold)]
     assert sets[27.0] is own
     assert sets[-20.0]["gm_p_s"] == pytest.approx(1 / 380.0)
     assert sets[85.0]["gm_p_s"] == pytest.approx(1 / 485.0)

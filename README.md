@@ -42,8 +42,10 @@ Figures from `signoff run signoff/rawl.toml --only spec` at commit 8654813 and `
 of this release, and for the tracking mode and the larger state machine from the runs that each
 row names, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
 -20 C) and ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. All five analog cells are
-drawn and simulated extracted (capacitance only), with estimated wire loads on the routes between
-them. `doc/datasheet.rst` gives every row with its source and the figures at each corner.
+drawn and simulated extracted (capacitance only). Those runs joined them by a schematic with
+estimated wire loads. The analog top that joins them, rawl_analog, is now drawn too, and the rows
+marked "top" come from the whole extracted macro, routes included. `doc/datasheet.rst` gives
+every row with its source and the figures at each corner.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
@@ -70,26 +72,35 @@ them. `doc/datasheet.rst` gives every row with its source and the figures at eac
 | Clock edges of one short calibration, grant to code update (track bench, extracted, at 9b4765f) | at most 16 | 15 | every corner |
 | Tracked codes after a +2.5% reference step against a full calibration's (track bench, extracted, at 9b4765f) | within 1 LSB | 0 LSB | every corner |
 | Comparator reference change across a short calibration's deciding strobes (track bench, extracted, in `.ci/run` at 5d29794) | at most 100 uV | 1.7 uV to 9.0 uV | ss_hot |
-| Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at 51cb472) | at most 1 LSB | 0 LSB; 0 to 1 LSB | tt, ff_cold |
+| Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at 071d28e) | at most 1 LSB | 0 LSB; 0 LSB | every corner |
 | Model drift record, short calibrations with ALARM | 0 | 0 | every corner |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
-| Routed state machine, worst slack with 5% derate (flow at 91865fe) | at least 0 | 1.049 ns slow, 0.301 ns fast (hold) | fast |
+| Top: pull-up error, whole extracted rawl_analog (`signoff sim signoff/core.toml calibrate` at 071d28e) | within 7% | -1.13% to +0.61%, equal to the leaf cells' | ff_cold |
+| Top: pull-down error, whole extracted rawl_analog (same run) | within 14% | -1.87% to +0.21%, equal to the leaf cells' | ff_cold |
+| Top: drawn straps' shift of the pull-up and pull-down balance (`signoff sim signoff/core.toml straps` at 071d28e) | within 0.2% | -0.0033% to -0.0017% | ss_hot |
+| Routed state machine, worst slack with 5% derate (`make flow` at 071d28e) | at least 0 | 0.904 ns slow, 0.264 ns fast (hold) | fast |
 | Routing DRC, unrouted nets, antenna violations | 0 | 0 | |
 
 The codes found are 18 and 20 at tt, 34 and 49 at ss_hot, 7 and 5 at ff_cold, and 50 and 27 at
 ss_cold, and the real-number model finds the same codes at every corner. Over 216 to 264 ohm no
 code is 0 or 63, so a one-step update always has a step left. The five drawn cells total
 9940 um^2, every one clean in KLayout's and Magic's DRC and matched in LVS, and the replicas'
-shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. The routed state machine
-(flow at 91865fe) is 746 cells in a core of 11962 um^2 and, with its clocks gated, draws 3.40 uA
-in idle with TRACK low and 7.16 uA with TRACK high between short calibrations, more than the
-plan's estimate of under 4 uA, which left out the two synchronisers and the tracking mode's
-clock tree. Off the locked corners,
+shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. rawl_analog places the
+five cells in 145.5 um x 134.0 um (19,497 um^2), clean in KLayout's and Magic's DRC, matched in
+LVS with its three metal4 strap resistors (5.7 mohm to ZQ and 7.0 mohm each side of npd at tt),
+with a LEF abstract written by Magic. Its 26 logic pins sit on its bottom edge in rawl_fsm's port
+order at 0.46 um, and the flow puts the state machine's on its top edge in the same order. The
+routed state machine (`make flow` at 071d28e) is 741 cells in a core of 11962 um^2 and, with its
+clocks gated, draws 3.41 uA in idle with TRACK low and 7.15 uA with TRACK high between short
+calibrations, more than the plan's estimate of under 4 uA, which left out the two synchronisers
+and the tracking mode's clock tree. A route of 2 ohm between the ZQ pin and the pad moves the
+balance by +0.83% and a ground offset of 10 mV by -1.2% at 1.62 V, so the datasheet asks for at
+most 0.5 ohm and a VSS strap of the macro's own (`make zq-route`, `make ground-offset`). Off the locked corners,
 `make crossings` runs the replica, offset and calibrate benches at eight crossings
 (`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply crossing
 in CI.
 
-![The drawn comparator, ladder, sense gates, pull-up replica and pull-down replica](doc/core.png)
+![The drawn analog top, rawl_analog](doc/top.png)
 
 ## Interface
 
@@ -131,16 +142,20 @@ make check         # builds from source, runs the sign-off and the tests, prints
 
 `make replica`, `make offset`, `make model` and `make calibrate CORNER=ss_hot` run one bench at
 one corner, and `make track-plot` runs the track bench at tt and redraws the timing diagram of a
-short calibration, `doc/track_timing.png`. `make layout` draws the five analog cells into `build/gds/`, and `make plot`
-redraws `doc/core.png` from them. `make flow` runs the state machine through the OpenROAD flow and
+short calibration, `doc/track_timing.png`. `make layout` draws the five analog cells and the analog top into `build/gds/`, `make lef`
+writes the top's abstract into `build/lef/`, and `make plot` redraws `doc/core.png` and
+`doc/top.png` from them. `make flow` runs the state machine through the OpenROAD flow and
 redraws `doc/flow.png`. `make model-parameters` rewrites the model's parameters at the four
 corners in `model/parameters/`, which the logic bench reads, and `make plots` redraws the
-datasheet's curves. Six longer runs are recorded in `doc/runs/` rather than run in CI:
+datasheet's curves. Eight longer runs are recorded in `doc/runs/` rather than run in CI:
 `make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
 crossings between the locked corners), `make mismatch-ff-cold` (the calibration over
 10 mismatch samples at ff_cold, the corner with the largest step), `make noise` (the
 comparator's noise estimate), `make sense-load` (the load on vsen behind the sense row) and
-`make ron` (the driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes).
+`make ron` (the driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes),
+`make zq-route` (the drawn top with 2 ohm between the ZQ pin and the pad) and `make
+ground-offset` (the drawn top at ss_hot with its VSS 10 mV and 20 mV above the reference's
+ground).
 
 ## Requirements
 
