@@ -956,7 +956,9 @@ vrefs sits at vref for the whole search, so its load sets no settling.
 Analog top
 ----------
 
-rawl_analog joins the five drawn cells into one block of 145.5 um x 134.0 um (19,497 um^2).
+rawl_analog joins the five drawn cells into one block of 145.5 um x 134.0 um (19,497 um^2),
+clean in KLayout's and Magic's DRC and matched in LVS with 429 devices and 29 ports, its LEF
+checked (``signoff run signoff/core.toml`` in ``.ci/run`` at commit fe5ae35).
 It is drawn by ``layout/rawl_analog.py``, which places the cells as instances and writes every
 route between them as explicit rectangles and vias. The abstract, ``build/lef/rawl_analog.lef``,
 is written by Magic from the GDS (``layout/lef.tcl``): the pins are their drawn pin shapes, and

@@ -448,7 +448,7 @@ are serious, and each has a row or a recorded run of its own.
        metal4 resistor marker and stay in the schematic. The wiring deck measures each by a
        forced current between the named nets on either side.
      - model bench in CI; lvs of rawl_analog in ``signoff/core.toml`` (429 devices and 29
-       ports, the three straps among them)
+       ports, the three straps among them, in ``.ci/run`` at commit fe5ae35)
    * - 29
      - serious
      - A top row on the sense residue cannot fail, and a capacitance-only extraction never

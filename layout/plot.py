@@ -32,20 +32,7 @@ def main(target=os.path.join(ROOT, "doc", "core.png"), width=1200):
         top.insert(db.CellInstArray(cell.cell_index(), db.Trans(x - box.left, -box.bottom)))
         x += box.width() + 5000
 
-    view = lay.LayoutView()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    index = view.create_layout(True)
-    view.cellview(index).layout().assign(combined)
-    view.cellview(index).cell_name = "core"
-    view.load_layer_props(LAYER_PROPERTIES)
-    for properties in view.each_layer():
-        properties.visible = (properties.source_layer, properties.source_datatype) in SHOWN
-    view.max_hier()
-    box = top.dbbox().enlarged(1.0, 1.0)
-    height = int(width * box.height() / box.width())
-    view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
+    draw(combined, "core", SHOWN, target, width)
 
 
 def analog_top(target=os.path.join(ROOT, "doc", "top.png"), width=900):
@@ -53,17 +40,25 @@ def analog_top(target=os.path.join(ROOT, "doc", "top.png"), width=900):
     path = os.path.join(GDS, "rawl_analog.gds")
     if not os.path.exists(path):
         sys.exit(f"plot: {path} is missing; run make layout first")
+    layout = db.Layout()
+    layout.read(path)
+    draw(layout, "rawl_analog", SHOWN | {(71, 20), (71, 13)}, target, width)
+
+
+def draw(layout, name, shown, target, width):
+    """one cell of a layout, with only the shown layers, to a PNG of the given width"""
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
-    view.load_layout(path)
+    index = view.create_layout(True)
+    view.cellview(index).layout().assign(layout)
+    view.cellview(index).cell_name = name
     view.load_layer_props(LAYER_PROPERTIES)
-    shown = SHOWN | {(71, 20), (71, 13)}
     for properties in view.each_layer():
         properties.visible = (properties.source_layer, properties.source_datatype) in shown
     view.max_hier()
-    box = view.active_cellview().cell.dbbox().enlarged(1.0, 1.0)
+    box = layout.cell(name).dbbox().enlarged(1.0, 1.0)
     height = int(width * box.height() / box.width())
     view.save_image_with_options(target, width, height, 0, 0, 0, box, False)
 

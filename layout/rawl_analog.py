@@ -1,4 +1,4 @@
-from primitives import centred, instance, label, pin, rect, save, start, track, trunk, via1, via2, via3
+from primitives import centred, instance, label, pin, rect, save, stack, start, track, trunk, via1, via2, via3
 
 # logic pins, in rawl_fsm's port order from left to right
 LOGIC = (["clk", "cmp"] + [f"pua_on{bit}" for bit in range(6, -1, -1)]
@@ -52,12 +52,10 @@ def met3_column(x, y1, y2, width=0.3):
     rect("met3", x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
-def stack(x, y, top=4):
-    """met1 up to met2, met3 or met4 at one point"""
-    via1(x, y)
-    if top >= 3:
-        via2(x, y)
-        centred("met3", x, y, 0.5, 0.5)
+def supply_stack(x, y, top=4):
+    """met1 up to met3 or met4 at one point, its met3 pad at the minimum area"""
+    stack(x, y)
+    centred("met3", x, y, 0.5, 0.5)
     if top >= 4:
         via3(x, y)
 
@@ -131,12 +129,12 @@ def replicas():
     rect("met1", C_X - 2.8, ROW_Y + 0.04, C_X - 2.4, ROW_Y + 0.37)
 
     # driver rails of A and B onto the VSS strap
-    stack(A_X - 1.2, ROW_Y + 0.205)
-    stack(B_X + 1.35, ROW_Y + 0.205)
+    supply_stack(A_X - 1.2, ROW_Y + 0.205)
+    supply_stack(B_X + 1.35, ROW_Y + 0.205)
 
     # C's driver rail, up the right edge to the OVDD strap
     rect("met1", C_X + 45.6, ROW_Y + 0.04, OVDD_COLUMN + 0.2, ROW_Y + 0.37)
-    stack(OVDD_COLUMN, ROW_Y + 0.205, top=3)
+    supply_stack(OVDD_COLUMN, ROW_Y + 0.205, top=3)
     met3_column(OVDD_COLUMN, ROW_Y + 0.2, BAND_Y + 1.9, width=0.4)
     via3(OVDD_COLUMN, BAND_Y + 1.7)
 
@@ -191,14 +189,14 @@ def ladder():
     met3_column(tap_x, ROW_Y + 23.3, UPPER_Y - 0.2, width=2.0)
     rect("met3", LADDER_X + 2.5, UPPER_Y - 1.2, tap_x + 1.0, UPPER_Y - 0.2)
     met3_column(LADDER_X + 3.0, UPPER_Y - 1.2, pin_y + 0.2, width=1.0)
-    stack(LADDER_X + 3.0, pin_y, top=3)
+    supply_stack(LADDER_X + 3.0, pin_y, top=3)
 
     # VSS tap on C's source spine, for the same reason
     spine_x = C_X + 47.1
     met3_column(spine_x, ROW_Y + 28.4, BAND_Y + 2.2, width=2.0)
     rect("met3", LADDER_X + 30.0, BAND_Y + 0.2, spine_x + 1.0, BAND_Y + 2.2)
     met3_column(LADDER_X + 31.0, BAND_Y + 0.2, pin_y + 0.2, width=2.0)
-    stack(LADDER_X + 31.0, pin_y, top=3)
+    supply_stack(LADDER_X + 31.0, pin_y, top=3)
 
     # enable, branched from the control column under the OVDD strap
     en_x = LADDER_X + 57.0
@@ -231,10 +229,10 @@ def sense(npd_x):
 
     # supplies: OVDD down to the strap, VSS through the comparator's own rail to the top
     ovdd_x, ovdd_y = SENSE_X + 0.68, SENSE_Y + 18.925
-    stack(ovdd_x, ovdd_y)
+    supply_stack(ovdd_x, ovdd_y)
     rect("met4", ovdd_x - 0.5, BAND_Y + 4.5, ovdd_x + 0.5, ovdd_y + 0.2)
     vss_x = COMPARATOR_X - 7.005
-    stack(vss_x, SENSE_Y + 0.205)
+    supply_stack(vss_x, SENSE_Y + 0.205)
 
     # selects from their control columns
     for net in ("sense_pu", "sense_pd"):

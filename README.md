@@ -87,15 +87,18 @@ code is 0 or 63, so a one-step update always has a step left. The five drawn cel
 9940 um^2, every one clean in KLayout's and Magic's DRC and matched in LVS, and the replicas'
 shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. rawl_analog places the
 five cells in 145.5 um x 134.0 um (19,497 um^2), clean in KLayout's and Magic's DRC, matched in
-LVS with its three metal4 strap resistors (5.7 mohm to ZQ and 7.0 mohm each side of npd at tt),
-with a LEF abstract written by Magic. Its 26 logic pins sit on its bottom edge in rawl_fsm's port
+LVS with its three metal4 strap resistors, with a LEF abstract written by Magic (`signoff run
+signoff/core.toml` in `.ci/run` at fe5ae35). On the extracted top the straps are 5.7 mohm to ZQ
+and 7.0 mohm each side of npd at tt (`signoff sim signoff/core.toml straps` at 071d28e). Its 26 logic pins sit on its bottom edge in rawl_fsm's port
 order at 0.46 um, and the flow puts the state machine's on its top edge in the same order. The
 routed state machine (`make flow` at 071d28e) is 741 cells in a core of 11962 um^2 and, with its
 clocks gated, draws 3.41 uA in idle with TRACK low and 7.15 uA with TRACK high between short
 calibrations, more than the plan's estimate of under 4 uA, which left out the two synchronisers
 and the tracking mode's clock tree. A route of 2 ohm between the ZQ pin and the pad moves the
-balance by +0.83% and a ground offset of 10 mV by -1.2% at 1.62 V, so the datasheet asks for at
-most 0.5 ohm and a VSS strap of the macro's own (`make zq-route`, `make ground-offset`). Off the locked corners,
+balance by +0.83% and a ground offset of 10 mV by -1.2% at 1.62 V (by hand), so the datasheet
+asks for at most 0.5 ohm and a VSS strap of the macro's own. On the extracted top, 2 ohm moved
+both codes one step at tt, 10 mV moved none at ss_hot and 20 mV moved both by one (`make
+zq-route` and `make ground-offset` at fbd28d8). Off the locked corners,
 `make crossings` runs the replica, offset and calibrate benches at eight crossings
 (`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply crossing
 in CI.
