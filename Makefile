@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout lef plot calibrate replica offset model model-parameters zq-open zq-route ground-offset crossings mismatch-ff-cold noise sense-load ron plots track-plot flow signoff test check clean
+.PHONY: all rtl layout lef plot calibrate replica offset model model-parameters zq-open zq-route ground-offset crossings noise sense-load mismatch-terms plots track-plot flow signoff test check clean
 
 all: rtl
 
@@ -134,15 +134,6 @@ crossings: rtl layout
 	  done; } > doc/runs/crossings.rst
 	@cat doc/runs/crossings.rst
 
-# calibration over 10 mismatch samples at ff_cold, recorded in doc/runs (not run in CI)
-mismatch-ff-cold: rtl layout
-	@mkdir -p build doc/runs
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner ff_cold --samples 10 -j 4 --out build/mismatch_ff_cold > build/mismatch_ff_cold.log 2>&1; \
-	status=$$?; \
-	{ echo "# written by make mismatch-ff-cold on $$(date -u +%Y-%m-%d) from commit $$(git rev-parse --short HEAD): calibrate bench at ff_cold over 10 fixed-seed mismatch samples, signoff sim exit status $$status"; \
-	  cat build/mismatch_ff_cold.log; } > doc/runs/mismatch_ff_cold.txt; \
-	cat doc/runs/mismatch_ff_cold.txt
-
 # comparator input noise at tt from .noise, recorded in doc/runs (not run in CI)
 noise: rtl layout
 	@mkdir -p build doc/runs
@@ -163,25 +154,30 @@ sense-load: rtl layout
 	cat doc/runs/sense_load.txt; \
 	exit $$status
 
-# driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes, recorded in doc/runs
-RON_CORNERS := tt ss_hot ff_cold ss_cold
+# the pull-up error's two terms over mismatch samples at ff_cold and ff_hot_1v98, recorded in doc/runs (not run in CI)
+SAMPLES ?= 30
+OFFSET_SAMPLES ?= 30
+MISMATCH_TERMS := build/mismatch_terms
 
-ron: rtl layout
-	@mkdir -p build/ron doc/runs
+mismatch-terms: rtl layout
+	@mkdir -p $(MISMATCH_TERMS) doc/runs
+	@rm -f $(MISMATCH_TERMS)/status.txt
 	@status=0; \
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner $(subst $(eval) ,$(comma),$(RON_CORNERS)) --samples 0 -j 4 --out build/ron/calibrate > build/ron/calibrate.log 2>&1 || status=1; \
-	{ echo "# written by make ron from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff || echo ' with uncommitted changes'): calibrate bench at each corner for its codes, then the ron bench at those codes"; \
-	  grep '^calibrate ' build/ron/calibrate.log; \
-	  for corner in $(RON_CORNERS); do \
-	    codes=$$(sed -n "s/^calibrate $$corner: .* code_pu=\([0-9]*\), code_pd=\([0-9]*\),.*/\1 \2/p" build/ron/calibrate.log); \
-	    set -- $$codes; \
-	    if [ $$# -ne 2 ]; then echo "ron: no codes from the calibrate run at $$corner"; status=1; continue; fi; \
-	    $(SIGNOFF) sim $(CONFIG) ron --corner $$corner --samples 0 --at code_pu=$$1 --at code_pd=$$2 --out build/ron/$$corner > build/ron/$$corner.log 2>&1 || status=1; \
-	    grep '^ron ' build/ron/$$corner.log; \
-	    [ $$(grep -o 'ron_p[ud]_[258]0=[0-9.]*' build/ron/$$corner.log | wc -l) -eq 6 ] || { echo "ron: six figures expected at $$corner"; status=1; }; \
-	  done; \
-	  echo "# exit status $$status"; } > doc/runs/ron.txt; \
-	cat doc/runs/ron.txt; \
+	run() { \
+	  name=$$1; shift; \
+	  $(SIGNOFF) sim "$$@" -j 4 --out $(MISMATCH_TERMS)/$$name > $(MISMATCH_TERMS)/$$name.log 2>&1; \
+	  code=$$?; echo "$$name $$code" >> $(MISMATCH_TERMS)/status.txt; [ $$code -eq 0 ] || status=1; \
+	}; \
+	run calibrate_ff_cold $(CONFIG) calibrate --corner ff_cold --samples $(SAMPLES); \
+	run calibrate_ff_hot_1v98 signoff/crossing.toml calibrate --corner ff_hot_1v98 --samples $(SAMPLES); \
+	run offset_ff_cold $(CONFIG) offset --corner ff_cold --samples $(OFFSET_SAMPLES); \
+	run offset_ff_hot_1v98 bench/crossings.toml offset --corner ff_hot_1v98 --samples $(OFFSET_SAMPLES); \
+	run replica_ff_cold $(CONFIG) replica --corner ff_cold --samples 0; \
+	run replica_ff_hot_1v98 signoff/crossing.toml replica --corner ff_hot_1v98 --samples 0; \
+	$(PYTHON) doc/mismatch_terms.py $(MISMATCH_TERMS) --corner ff_cold --corner ff_hot_1v98 \
+	  --samples $(SAMPLES) --offset-samples $(OFFSET_SAMPLES) --out doc/runs/mismatch_terms.txt \
+	  --source "$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff doc/mismatch_terms.py || echo ' with uncommitted changes')" \
+	  || status=1; \
 	exit $$status
 
 # datasheet plots in doc/, from the replica and offset benches and the model's sweep

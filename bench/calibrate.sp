@@ -23,13 +23,16 @@ cstart start 0 3f
 
 * reference, pad and board
 * The route from the macro's ZQ pin to the pad is folded into rzq, and the board's ground, which
-* sits ground_offset below the macro's VSS, enters as its Norton current drawn from ZQ. At 0 both
-* leave the circuit exactly as without them, where a route resistor would be raised to 1e-12 ohm
+* sits ground_offset below the macro's VSS, enters as its Norton current drawn from the pad. At 0
+* both leave the circuit exactly as without them, where a route resistor would be raised to 1e-12 ohm
 * by ngspice. The pad's 3 pF then sits ahead of the route, which is 6 ps at 2 ohm.
-rzq zq 0 {rzq + zq_route}
-iboard zq 0 {ground_offset/(rzq + zq_route)}
-cpad zq 0 2p
-cboard zq 0 1p
+rzq pad 0 {rzq + zq_route}
+iboard pad 0 {ground_offset/(rzq + zq_route)}
+cpad pad 0 2p
+cboard pad 0 1p
+
+* replica A's current out of the ZQ pin, ahead of the route and the ground offset
+vzq zq pad 0
 
 * macro
 xrawl ovdd 0 zq clk cmp_en sense_pu sense_pd
@@ -79,11 +82,17 @@ cupd_req upd_req 0 5f
 cbusy busy 0 5f
 csat sat 0 5f
 
-* driver units, half finger on, outputs held at OVDD/2
-xdrvpu vdrv 0 drvpu vdrv vdrv code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 rawl_preplica
+* driver units, half finger on, outputs held at OVDD/2 until 6 us
+* After it the outputs step through 0.2, 0.5 and 0.8 OVDD, then the pull-up unit's half finger turns
+* off and its output sits 25 mV below, at and 25 mV above OVDD/2, 150 ns a step with 1 ns edges.
+xdrvpu vdrv 0 drvpu onhpu vdrv code_pu5 code_pu4 code_pu3 code_pu2 code_pu1 code_pu0 rawl_preplica
 xdrvpd vdrv 0 drvpd vdrv vdrv code_pd5 code_pd4 code_pd3 code_pd2 code_pd1 code_pd0 rawl_nreplica
-vholdpu drvpu 0 {vdd/2}
-vholdpd drvpd 0 {vdd/2}
+vholdpu drvpu 0 pwl(0 {vdd/2} 6u {vdd/2} 6.001u {0.2*vdd} 6.15u {0.2*vdd} 6.151u {0.5*vdd}
++ 6.3u {0.5*vdd} 6.301u {0.8*vdd} 6.45u {0.8*vdd} 6.451u {vdd/2 - 25m} 6.6u {vdd/2 - 25m}
++ 6.601u {vdd/2} 6.75u {vdd/2} 6.751u {vdd/2 + 25m})
+vholdpd drvpd 0 pwl(0 {vdd/2} 6u {vdd/2} 6.001u {0.2*vdd} 6.15u {0.2*vdd} 6.151u {0.5*vdd}
++ 6.3u {0.5*vdd} 6.301u {0.8*vdd} 6.45u {0.8*vdd} 6.451u {vdd/2})
+vonhpu onhpu 0 pwl(0 {vdd} 6.45u {vdd} 6.451u 0)
 
 * gear integration, because trapezoidal ringing in the supply current after each clock edge
 * reached tens of nA, far above the leakage that the pre-start figure reads
@@ -91,10 +100,10 @@ vholdpd drvpd 0 {vdd/2}
 
 .control
 save v(ovdd) v(clk) v(rst_n) v(start) v(done) v(alarm) i(vovdd) i(vholdpu) i(vholdpd)
-+ v(sense_pu) v(sense_pd) v(zq) v(xrawl.npd) v(xrawl.vsen)
++ v(vdrv) v(drvpu) v(drvpd) i(vzq) v(sense_pu) v(sense_pd) v(zq) v(xrawl.npd) v(xrawl.vsen)
 + v(code_pu0) v(code_pu1) v(code_pu2) v(code_pu3) v(code_pu4) v(code_pu5)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
-tran 1n 6u 0 2n
+tran 1n 6.9u 0 2n
 
 * run window
 let half = v(ovdd)[0]/2
@@ -133,6 +142,9 @@ echo "idd_idle_ua = $&idd_idle_ua"
 
 * driver resistance after done, R = (OVDD/2)/I
 * read only once DONE is high, because before it the drivers hold the reset codes
+* calibrate_drive.txt carries the pull-up error and the pull-up unit's points to calibrate_post.py
+let vdrv_level = v(vdrv)[0]
+echo "vdrv $&vdrv_level" > calibrate_drive.txt
 meas tran done_level find v(done) at=5.8u
 if done_level > half
   meas tran i_pu avg i(vholdpu) from=5.8u to=6u
@@ -145,6 +157,61 @@ if done_level > half
   echo "r_pd_ohm = $&r_pd_ohm"
   echo "pu_error_pct = $&pu_error_pct"
   echo "pd_error_pct = $&pd_error_pct"
+  if i_pu gt 1u
+    echo "pu_error_pct $&pu_error_pct" >> calibrate_drive.txt
+  end
+
+  * resistance at 0.2, 0.5 and 0.8 OVDD, as a share of 240 ohm, read over the last 100 ns of each step
+  * Each current starts at 0 before its measure, so a failed measure reads as a unit that does not conduct.
+  let step_start = 6u
+  let ron_pu_50 = 0
+  let ron_pd_50 = 0
+  foreach percent 20 50 80
+    let t_from = step_start + 50n
+    let t_to = step_start + 150n
+    let i_hold_pu = 0
+    let i_hold_pd = 0
+    meas tran i_hold_pu avg i(vholdpu) from=$&t_from to=$&t_to
+    meas tran v_hold_pu avg v(drvpu) from=$&t_from to=$&t_to
+    meas tran i_hold_pd avg i(vholdpd) from=$&t_from to=$&t_to
+    meas tran v_hold_pd avg v(drvpd) from=$&t_from to=$&t_to
+    if i_hold_pu gt 1u
+      let ron_pu = (vdrv_level - v_hold_pu)/i_hold_pu/240
+      let ron_pu_$percent = ron_pu
+      echo "ron_pu_$percent = $&ron_pu"
+    else
+      echo "the pull-up unit does not conduct at $percent% of OVDD"
+    end
+    if i_hold_pd lt -1u
+      let ron_pd = -v_hold_pd/i_hold_pd/240
+      let ron_pd_$percent = ron_pd
+      echo "ron_pd_$percent = $&ron_pd"
+    else
+      echo "the pull-down unit does not conduct at $percent% of OVDD"
+    end
+    let step_start = step_start + 150n
+  end
+  if ron_pu_50 gt 0 & ron_pd_50 gt 0
+    let mm_pupd_pct = 100*(ron_pu_50 - ron_pd_50)
+    echo "mm_pupd_pct = $&mm_pupd_pct"
+  else
+    echo "no pull-up and pull-down pair at OVDD/2 for mm_pupd_pct"
+  end
+
+  * pull-up unit with its half finger off, 25 mV below, at and 25 mV above OVDD/2
+  foreach point 1 2 3
+    let t_from = step_start + 50n
+    let t_to = step_start + 150n
+    let i_hold_pu = 0
+    meas tran i_hold_pu avg i(vholdpu) from=$&t_from to=$&t_to
+    meas tran v_hold_pu avg v(drvpu) from=$&t_from to=$&t_to
+    if i_hold_pu gt 1u
+      echo "pu_half_off $&v_hold_pu $&i_hold_pu" >> calibrate_drive.txt
+    else
+      echo "the pull-up unit does not conduct with its half finger off at point $point"
+    end
+    let step_start = step_start + 150n
+  end
 else
   echo "DONE is low when the driver units are read"
 end
@@ -157,6 +224,7 @@ wrdata calibrate_digital.txt v(clk) v(start) v(done) v(alarm)
 + v(code_pd0) v(code_pd1) v(code_pd2) v(code_pd3) v(code_pd4) v(code_pd5)
 let vsen = v(xrawl.vsen)
 let npd = v(xrawl.npd)
-wrdata calibrate_sense.txt v(clk) v(sense_pu) v(sense_pd) vsen v(zq) npd
+let i_zq = i(vzq)
+wrdata calibrate_sense.txt v(clk) v(sense_pu) v(sense_pd) vsen v(zq) npd i_zq
 .endc
 .end

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Digital figures and sense residue of the calibrate bench, from the waveforms that its deck writes."""
+"""Digital figures, sense residue and the two terms of the pull-up error of the calibrate bench, from the files that its deck writes."""
 import argparse
 import bisect
 import os
@@ -15,6 +15,7 @@ EDGE_WINDOW_S = 2e-9
 STROBE_LEAD_S = 0.5e-9
 DIGITAL_FILE = "calibrate_digital.txt"
 SENSE_FILE = "calibrate_sense.txt"
+DRIVE_FILE = "calibrate_drive.txt"
 
 # search, its select, the node that it senses
 SEARCHES = (("pu", "sense_pu", "zq"), ("pd", "sense_pd", "npd"))
@@ -208,10 +209,89 @@ def residues(columns, vdd, alarm, spans=None):
     return results, notes
 
 
+def read_drive(path):
+    """The driver supply, the pull-up error and the pull-up unit's (volts, amps) points with its
+    half finger off, from the deck's drive file."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise WaveformError(f"cannot read {path}: {error}")
+
+    counts = {"vdrv": 1, "pu_error_pct": 1, "pu_half_off": 2}
+    drive = {"vdrv": None, "pu_error_pct": None, "points": []}
+    for number, fields in enumerate(lines, start=1):
+        name, values = fields[0], fields[1:]
+        if name not in counts:
+            raise WaveformError(f"{path} line {number}: unknown entry {name}")
+        if len(values) != counts[name]:
+            raise WaveformError(f"{path} line {number}: {len(values)} values for {name}, {counts[name]} expected")
+        try:
+            numbers = [float(value) for value in values]
+        except ValueError:
+            raise WaveformError(f"{path} line {number}: not a number")
+        if name == "pu_half_off":
+            drive["points"].append(tuple(numbers))
+        elif drive[name] is not None:
+            raise WaveformError(f"{path} line {number}: {name} given twice")
+        else:
+            drive[name] = numbers[0]
+    if drive["vdrv"] is None:
+        raise WaveformError(f"{path} gives no vdrv")
+    return drive
+
+
+def quadratic(points, x):
+    """Value at x of the parabola through three (x, y) points."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    if len({x0, x1, x2}) < 3:
+        raise WaveformError("the pull-up unit's points repeat a voltage")
+    return (y0 * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
+            + y1 * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
+            + y2 * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1)))
+
+
+def pull_up_split(columns, vdd, alarm, drive):
+    """The pull-up error as two factors: the driver unit against replica A at the same code, both
+    with the half finger off, and A against the reference. A is read at the last deciding strobe
+    of the pull-up search, the unit at the same ZQ voltage."""
+    if alarm:
+        return {}, ["ALARM rose, so the pull-up error is not split"]
+    times = columns["time"]
+    strobes = deciding_strobes(times, signal(columns, "clk"), signal(columns, "sense_pu"), vdd / 2)
+    if not strobes:
+        return {}, ["no deciding strobe of the pull-up search, so the pull-up error is not split"]
+    if drive["pu_error_pct"] is None:
+        return {}, ["the deck gives no pull-up error, so it is not split"]
+    points = drive["points"]
+    if len(points) != 3:
+        return {}, [f"the pull-up unit conducts at {len(points)} of its 3 points with the half finger off, "
+                    "so the pull-up error is not split"]
+
+    instant = strobes[-1] - STROBE_LEAD_S
+    v_zq = value_at(times, signal(columns, "zq"), instant)
+    i_a = value_at(times, signal(columns, "i_zq"), instant)
+    if not (i_a > 0 and v_zq < vdd):
+        raise WaveformError(f"replica A gives {i_a:.4g} A at {v_zq:.4g} V on ZQ at its last deciding strobe")
+    voltages = [volts for volts, _ in points]
+    if not min(voltages) <= v_zq <= max(voltages):
+        return {}, [f"ZQ sits at {v_zq:.4g} V at the last deciding strobe, outside the pull-up unit's points "
+                    f"from {min(voltages):.4g} V to {max(voltages):.4g} V, so the pull-up error is not split"]
+
+    g_a = i_a / (vdd - v_zq)
+    g_drive = quadratic(points, v_zq) / (drive["vdrv"] - v_zq)
+    if not g_drive > 0:
+        raise WaveformError(f"the pull-up unit's current interpolates to {g_drive:.4g} S at {v_zq:.4g} V")
+    copy = g_a / g_drive - 1
+    search = (1 + drive["pu_error_pct"] / 100) / (1 + copy) - 1
+    return {"pu_copy_error_pct": 100 * copy, "pu_search_error_pct": 100 * search}, []
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waveforms", nargs="?", help=f"digital waveforms, default $SIGNOFF_DIR/{DIGITAL_FILE}")
     parser.add_argument("--sense", help=f"sense waveforms, default {SENSE_FILE} beside the digital ones")
+    parser.add_argument("--drive", help=f"driver unit readings, default {DRIVE_FILE} beside the digital waveforms")
     parser.add_argument("--vdd", type=float)
     args = parser.parse_args(argv)
 
@@ -221,21 +301,24 @@ def main(argv=None):
         print(error, file=sys.stderr)
         return 2
     sense_path = args.sense or os.path.join(os.path.dirname(path), SENSE_FILE)
+    drive_path = args.drive or os.path.join(os.path.dirname(path), DRIVE_FILE)
 
     try:
         results, reasons = figures(read_waveforms(path), vdd)
-        sense_results, notes = residues(read_waveforms(sense_path), vdd, results["alarm"])
+        sense = read_waveforms(sense_path)
+        sense_results, notes = residues(sense, vdd, results["alarm"])
+        split_results, split_notes = pull_up_split(sense, vdd, results["alarm"], read_drive(drive_path))
     except WaveformError as error:
         print(f"calibrate_post: {error}", file=sys.stderr)
         return 1
 
     for reason in reasons:
         print(f"not calibrated: {reason}")
-    for note in notes:
+    for note in notes + split_notes:
         print(f"note: {note}")
     for name in ("calibrated", "code_pu", "code_pd", "cycles_to_done", "alarm"):
         print(f"{name} = {results[name]}")
-    for name, value in sense_results.items():
+    for name, value in {**sense_results, **split_results}.items():
         print(f"{name} = {value:.4g}")
     return 0
 

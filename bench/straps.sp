@@ -2,7 +2,7 @@ rawl_analog strap drops at the pull-up and pull-down balances
 
 .include "$ROOT/spice/rawl_analog.spice"
 
-.param code_pu=18 code_pd=20
+.param code_pu=20 code_pd=21
 .csparam code_pu={code_pu}
 .csparam code_pd={code_pd}
 

@@ -11,12 +11,14 @@ export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(RAWL_FLOW)/constraint.sdc
 
 # timing corners
-# OVDD reaches 1.98 V, beyond the fastest Liberty, so hold is repaired with margin there
+# OVDD reaches 1.98 V, beyond the fastest Liberty, so hold must keep 0.3 ns of slack there.
+# Hold is repaired on estimated parasitics, on which the worst paths between the gated branches
+# show about 0.05 ns more hold slack than after routing, so the repair aims 0.05 ns higher.
 SKY130HD_LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.3
+export HOLD_SLACK_MARGIN = 0.35
 
 # floorplan
 export CORE_UTILIZATION = 40

@@ -7,6 +7,34 @@ from pathlib import Path
 TYPICAL_SUPPLY_V = 1.8
 CORNERS = ("slow", "fast")
 
+# TRACK-high groups, each pattern matched against a whole routed instance name
+REGISTER = r"\$_DFFE?_[A-Z0-9]+_"
+CLOCK_BUFFER = r"clkbuf_\d+(?:_\d+__f)?_"
+SYNCHRONISERS = ("reset_meta", "reset_n", "start_meta", "start_sync", "start_last", "track_meta",
+                 "track_sync", "short_meta", "short_sync", "short_last", "ack_meta", "ack_sync")
+SEQUENCE_REGISTERS = ("state", "wake_count", "bit_mask", "second_cycle", "neighbour", "search_pu",
+                      "search_pd", "range_fault", "armed", "start_latched", "sense_pu", "sense_pd",
+                      "cmp_en", "code_pu", "code_pd", "done", "alarm", "upd_req", "busy", "sat")
+TRACK_GROUPS = (
+    ("track_sync_ua", [rf"(?:{'|'.join(SYNCHRONISERS)}){REGISTER}"]),
+    ("track_clock_root_ua", [rf"{CLOCK_BUFFER}clk"]),
+    ("track_clock_tree_ua", [rf"{CLOCK_BUFFER}track_clock"]),
+    ("track_counter_low_ua", [rf"count_low\[\d+\]{REGISTER}"]),
+    ("track_counter_high_ua", [rf"count_high\[\d+\]{REGISTER}", rf"{CLOCK_BUFFER}count_clock"]),
+    ("track_gates_ua", [r"(?:sequence|track|count)_gate\.icg"]),
+    ("track_other_ua", [
+        rf"ack_seen_low{REGISTER}",
+        rf"(?:{'|'.join(SEQUENCE_REGISTERS)})(?:\[\d+\])?{REGISTER}",
+        rf"{CLOCK_BUFFER}gated_clock",
+        r"_\d+_",
+        r"(?:input|output|place|hold)\d+",
+        rf"[\w\[\]]+{REGISTER}_\d+",
+        r"ANTENNA_\d+",
+        r"FILLER_\d+_\d+",
+        r"TAP_TAPCELL_ROW_\d+_\d+",
+    ]),
+)
+
 
 class ReportError(Exception):
     pass
@@ -88,6 +116,72 @@ def supply_current_ua(path):
     return power / TYPICAL_SUPPLY_V * 1e6
 
 
+def half_unit(text):
+    """Rounding bound of a printed number, none for a zero, which the report prints exactly."""
+    mantissa, _, exponent = text.lower().partition("e")
+    if float(mantissa) == 0:
+        return 0.0
+    return 0.5 * 10 ** (int(exponent or "0") - len(mantissa.partition(".")[2]))
+
+
+def instance_powers(path):
+    """Total power of every instance in a report_power -instances listing, in W, with its
+    rounding bound."""
+    text = read_text(path)
+    lines = text.splitlines()
+    headers = [index for index, line in enumerate(lines)
+               if re.fullmatch(r"\s+Internal\s+Switching\s+Leakage\s+Total\s*", line)]
+    if len(headers) != 1:
+        raise ReportError(f"{path}: expected one instance listing, found {len(headers)}")
+    start = headers[0]
+    units = lines[start + 1] if start + 1 < len(lines) else ""
+    rule = lines[start + 2] if start + 2 < len(lines) else ""
+    if (not re.fullmatch(r"\s+(?:Power\s+){4}\(Watts\)\s*", units)
+            or not re.fullmatch(r"-+", rule.strip())):
+        raise ReportError(f"{path}: instance listing has no column header")
+
+    powers = {}
+    bound = 0.0
+    for number, line in enumerate(lines[start + 3:], start + 4):
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 5:
+            raise ReportError(f"{path}:{number}: not an instance line: {line.strip()!r}")
+        for column in fields[:3]:
+            finite(column, f"{path}:{number}", "power")
+        name = re.sub(r"\\(.)", r"\1", fields[4])
+        if name in powers:
+            raise ReportError(f"{path}:{number}: instance {name} listed twice")
+        powers[name] = finite(fields[3], f"{path}:{number}", "total power")
+        bound += half_unit(fields[3])
+    if not powers:
+        raise ReportError(f"{path}: instance listing is empty")
+    return powers, bound
+
+
+def grouped_current_ua(path, groups=TRACK_GROUPS):
+    """Supply current of each group of instances, in uA, checked against the report's total."""
+    powers, bound = instance_powers(path)
+    totals = {group: 0.0 for group, _ in groups}
+    for name, power in powers.items():
+        found = [group for group, patterns in groups
+                 if any(re.fullmatch(pattern, name) for pattern in patterns)]
+        if len(found) != 1:
+            where = " and ".join(found) if found else "no group"
+            raise ReportError(f"{path}: instance {name} is in {where}")
+        totals[found[0]] += power
+
+    text = read_text(path)
+    column = single_match(r"^Total(?:\s+\S+){3}\s+(\S+)\s+[\d.]+%\s*$", text, path,
+                          "total power line")
+    total = finite(column, path, "total power")
+    if abs(sum(totals.values()) - total) > bound + half_unit(column):
+        raise ReportError(f"{path}: instances sum to {sum(totals.values()):.5g} W against a total "
+                          f"of {total:.5g} W")
+    return {group: power / TYPICAL_SUPPLY_V * 1e6 for group, power in totals.items()}
+
+
 def figures(work):
     """Every figure that can be read from a run in work, and the errors of those that cannot."""
     work = Path(work)
@@ -112,6 +206,11 @@ def figures(work):
             values[name] = reader()
         except ReportError as error:
             errors.append(f"{name}: {error}")
+
+    try:
+        values.update(grouped_current_ua(reports / "power_track.rpt"))
+    except ReportError as error:
+        errors.append(f"track breakdown: {error}")
     return values, errors
 
 

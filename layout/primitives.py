@@ -290,6 +290,53 @@ def resistor(x, y, width, length, horizontal=False):
     return heads
 
 
+# unit legs: 0.33 um strips are the narrowest that leave a pair's gate contacts side by side, and the poly
+# starts 0.65 um above the diffusion, 0.48 um (poly.9) past the gates' end caps
+LEG_STRIP = 0.33
+LEG_PAD = 0.4
+LEG_GAP = 0.65
+LEG_POLY = 0.35
+
+
+def leg(kind, x, y, width, length, poly_length, sides=(1,), taps=("source", "out")):
+    """fingers beside one source strip centred at x, y the bottom edge of their diffusion; returns the row
+
+    Each entry of sides, 1 right of the strip or -1 left of it, is a finger with its own drain strip and a
+    res_high_po 0.35 um wide standing on that strip, so (-1, 1) is a mirrored pair. taps names the stacks
+    drawn up to met3: on the source strip and on each poly's far head (out). The row gains the gate contacts,
+    each poly's heads and the source tap, left to right.
+    """
+    pitch = LEG_STRIP + length
+    source = 1 if -1 in sides else 0
+    # licons 0.04 um from the strip ends, the most that a finger holds
+    row = mos_row(kind, x - source * pitch, y, width, length, ["gate"] * len(sides), strip=LEG_STRIP, margin=0.04)
+
+    # a pair's gate contacts are closer than npc.2 allows, so they share one npc
+    row.contacts = [gate_pad(row, index, -1, y - LEG_PAD) for index in range(len(sides))]
+    if len(sides) > 1:
+        rect("npc", row.contacts[0][0] - 0.185, y - LEG_PAD - 0.185, row.contacts[-1][0] + 0.185, y - LEG_PAD + 0.185)
+
+    # polys on the drains, each joined to its near head in li and met1
+    near = row.top + LEG_GAP
+    centre = near + HEAD + poly_length / 2
+    row.heads = []
+    for index in range(len(row.strips)):
+        if index != source:
+            row.heads.append(resistor(row.strips[index], centre, LEG_POLY, poly_length))
+            strip_li(row, index, near + 0.1)
+            strip_metal(row, index, near + 0.1)
+            if "out" in taps:
+                stack(*row.heads[-1][1])
+    row.poly_bottom, row.poly_top = near, centre + poly_length / 2 + HEAD
+
+    # source tap level with the near heads
+    row.source_tap = (x, near + HEAD / 2)
+    strip_metal(row, source, row.source_tap[1])
+    if "source" in taps:
+        stack(*row.source_tap)
+    return row
+
+
 def implant_over_resistors(x1, y1, x2, y2):
     rect("rpm", x1, y1, x2, y2)
     rect("psdm", x1, y1, x2, y2)

@@ -9,35 +9,44 @@ PIN_PITCH = 0.46
 CHANNEL_Y = 1.2
 CHANNEL_PITCH = 0.68
 
-# row of replicas: A on the pad side, B mirrored so that its source meets A's and its output meets C's
+# replica cells about their origin: the out spine left of it, the source spine on the right edge
+SPINE = 2.5
+P_RIGHT, N_RIGHT = 39.58, 58.87
+P_OUT, N_OUT = (15.08, 50.79), (15.83, 55.29)
+P_SOURCE_TOP, N_SOURCE_TOP = 43.71, 47.46
+
+# row of replicas: A on the pad side, B mirrored so that its source meets A's and its output faces C's
+# rza is 1 um long from the ZQ pin to A's out spine, rnb and rnc 1.5 um each side of npd's 2 um tap
 ROW_Y = 16.0
-A_X = 8.67
-B_X = 71.25
-C_X = 87.89
+ZQ_PIN = 1.5
+A_X = ZQ_PIN + 1.0 + SPINE
+B_X = A_X + 2 * P_RIGHT
+C_X = B_X + 2 * SPINE + 2 * 1.5 + 2.0
+RIGHT = C_X + N_RIGHT
 STUB_Y = ROW_Y - 0.6
 REPLICA_INPUTS = {"pua": (A_X, 2.8, 1), "pub": (B_X, 2.8, -1), "pdn": (C_X, 5.6, 1)}
 
-# sense cell, comparator and ladder above the OVDD strap
-BAND_Y = ROW_Y + 34.0
-UPPER_Y = ROW_Y + 40.0
-LADDER_X = 27.0
-LADDER_Y = UPPER_Y + 14.52
-SENSE_X = 97.0
+# ladder, sense cell and comparator above the OVDD strap
+BAND_Y = ROW_Y + 56.0
+UPPER_Y = BAND_Y + 6.0
+SENSE_X = RIGHT - 40.0
 SENSE_Y = UPPER_Y + 0.125
+LADDER_X = SENSE_X - 70.0
+LADDER_Y = UPPER_Y + 14.52
 COMPARATOR_X = SENSE_X + 30.645
-COMPARATOR_Y = 76.0
+COMPARATOR_Y = SENSE_Y + 19.875
 
-WIDTH = 145.5
-HEIGHT = 134.0
+WIDTH = 161.5
+HEIGHT = 156.0
 
 # control columns right of C and the comparator, innermost first
-COLUMNS = {"cmp_en": 138.7, "cmp": 139.38, "clk": 140.06, "sense_pd": 140.74, "sense_pu": 141.42}
+OVDD_COLUMN = RIGHT + 0.9
+COLUMNS = {net: RIGHT + 1.7 + 0.68 * order for order, net in enumerate(["cmp_en", "cmp", "clk", "sense_pd", "sense_pu"])}
 TURNS = {net: ROW_Y + 1.6 + 0.7 * order for order, net in enumerate(COLUMNS)}
 OVER_TRACKS = {"cmp_en": COMPARATOR_Y + 55.3, "cmp": COMPARATOR_Y + 55.98, "clk": COMPARATOR_Y + 56.66}
 DOWN_COLUMNS = {"cmp_en": SENSE_X + 19.8, "cmp": SENSE_X + 19.1, "clk": SENSE_X + 18.4}
 COMPARATOR_PINS = {"cmp_en": 48.425, "cmp": 43.48, "clk": 48.925, "inp": 11.695, "inn": 11.195}
 SENSE_PINS = {"sense_pu": 0.75, "sense_pd": 1.25, "zq": 7.585, "npd": 7.085}
-OVDD_COLUMN = 137.9
 
 
 def met2_column(x, y1, y2):
@@ -124,45 +133,45 @@ def replicas():
     b_half = B_X - 0.58
     rect("met2", b_half - 0.16, STUB_Y - 0.6, b_half + 0.16, STUB_Y + 0.2)
     via1(b_half, ROW_Y - 1.0)
-    rect("met1", b_half - 0.13, ROW_Y - 1.15, C_X - 2.5, ROW_Y - 0.85)
-    rect("met1", C_X - 2.8, ROW_Y - 1.15, C_X - 2.5, ROW_Y + 0.37)
-    rect("met1", C_X - 2.8, ROW_Y + 0.04, C_X - 2.4, ROW_Y + 0.37)
+    rect("met1", b_half - 0.13, ROW_Y - 1.15, C_X - 0.06, ROW_Y - 0.85)
+    rect("met1", C_X - 0.36, ROW_Y - 1.15, C_X - 0.06, ROW_Y + 0.37)
 
-    # driver rails of A and B onto the VSS strap
-    supply_stack(A_X - 1.2, ROW_Y + 0.205)
-    supply_stack(B_X + 1.35, ROW_Y + 0.205)
+    # driver rails of A and B onto the VSS strap, between the half finger's input and on6
+    supply_stack(A_X + 1.98, ROW_Y + 0.205)
+    supply_stack(B_X - 1.98, ROW_Y + 0.205)
 
     # C's driver rail, up the right edge to the OVDD strap
-    rect("met1", C_X + 45.6, ROW_Y + 0.04, OVDD_COLUMN + 0.2, ROW_Y + 0.37)
+    rect("met1", C_X + 56.0, ROW_Y + 0.04, OVDD_COLUMN + 0.2, ROW_Y + 0.37)
     supply_stack(OVDD_COLUMN, ROW_Y + 0.205, top=3)
     met3_column(OVDD_COLUMN, ROW_Y + 0.2, BAND_Y + 1.9, width=0.4)
     via3(OVDD_COLUMN, BAND_Y + 1.7)
 
-    # C's source spine down onto the VSS strap
-    rect("met4", C_X + 45.21, ROW_Y + 1.0, C_X + 49.11, ROW_Y + 8.6)
+    # C's source spine down onto the VSS strap, widened under its lowest band
+    rect("met4", RIGHT - 6.0, ROW_Y + 1.0, RIGHT, ROW_Y + 8.6)
 
 
 def straps():
-    """the three search-current straps, drawn as metal4 resistors"""
-    # A's output spine to the ZQ pin on the pad edge
-    low, high = ROW_Y + 13.2, ROW_Y + 26.3
-    spine_a = A_X - 5.05
+    """the three search-current straps, drawn as metal4 resistors; returns the foot of npd's tap"""
+    # A's output spine to the ZQ pin on the pad edge, over A's gate trunks
+    low, high = ROW_Y + P_OUT[0], ROW_Y + P_OUT[1]
+    spine_a = A_X - SPINE
     rect("met4", 0.0, low, spine_a + 0.2, high)
-    rect("met4_resistor", 2.0, low, spine_a, high)
-    pin("zq", "met4", 0.0, low, 2.0, high)
+    rect("met4_resistor", ZQ_PIN, low, spine_a, high)
+    pin("zq", "met4", 0.0, low, ZQ_PIN, high)
 
-    # B's output to C's output, with the sense tap in the middle of npd
-    spine_b = B_X + 5.05
-    spine_c = C_X - 5.59
+    # B's output to C's output where both spines run, with the sense tap in the middle of npd
+    low = ROW_Y + N_OUT[0]
+    spine_b = B_X + SPINE
+    spine_c = C_X - SPINE
     middle = (spine_b + spine_c) / 2
     rect("met4", spine_b - 0.2, low, spine_c + 0.2, high)
     rect("met4_resistor", spine_b, low, middle - 1.0, high)
     rect("met4_resistor", middle + 1.0, low, spine_c, high)
-    for y in (low + 0.6, low + 1.4, low + 2.2):
+    for y in (high - 0.6, high - 1.4, high - 2.2):
         for x in (middle - 0.5, middle, middle + 0.5):
             centred("via3", x, y, 0.2, 0.2)
-    rect("met3", middle - 0.9, low + 0.2, middle + 0.9, low + 2.6)
-    return middle
+    rect("met3", middle - 0.9, high - 2.6, middle + 0.9, high - 0.2)
+    return middle, high - 2.4
 
 
 def supplies():
@@ -174,8 +183,8 @@ def supplies():
         rect("met4_pin", *box)
     label("met4", "vss", 3.0, (0.6 + ROW_Y + 1.5) / 2)
 
-    # OVDD between the rows, fed straight from the joined sources of A and B
-    rect("met4", A_X + 27.79, ROW_Y + 23.0, B_X - 27.79, BAND_Y + 0.5)
+    # OVDD between the rows, fed straight up from the joined source spines of A and B
+    rect("met4", A_X + P_RIGHT - SPINE, ROW_Y + P_SOURCE_TOP - 1.0, B_X - P_RIGHT + SPINE, BAND_Y + 0.5)
     rect("met4", 0.0, BAND_Y, WIDTH - 3.6, BAND_Y + 5.0)
     pin("ovdd", "met4", 0.0, BAND_Y, WIDTH - 3.6, BAND_Y + 5.0)
 
@@ -185,15 +194,15 @@ def ladder():
     pin_y = LADDER_Y - 14.085
 
     # OVDD tap on the joined sources of A and B, so their feed drop moves vref alike
-    tap_x = A_X + 30.0
-    met3_column(tap_x, ROW_Y + 23.3, UPPER_Y - 0.2, width=2.0)
-    rect("met3", LADDER_X + 2.5, UPPER_Y - 1.2, tap_x + 1.0, UPPER_Y - 0.2)
+    tap_x = A_X + P_RIGHT
+    met3_column(tap_x, ROW_Y + P_SOURCE_TOP - 2.0, UPPER_Y - 0.2, width=2.0)
+    rect("met3", min(tap_x - 1.0, LADDER_X + 2.5), UPPER_Y - 1.2, max(tap_x + 1.0, LADDER_X + 3.5), UPPER_Y - 0.2)
     met3_column(LADDER_X + 3.0, UPPER_Y - 1.2, pin_y + 0.2, width=1.0)
     supply_stack(LADDER_X + 3.0, pin_y, top=3)
 
     # VSS tap on C's source spine, for the same reason
-    spine_x = C_X + 47.1
-    met3_column(spine_x, ROW_Y + 28.4, BAND_Y + 2.2, width=2.0)
+    spine_x = RIGHT - SPINE / 2
+    met3_column(spine_x, ROW_Y + N_SOURCE_TOP - 2.0, BAND_Y + 2.2, width=2.0)
     rect("met3", LADDER_X + 30.0, BAND_Y + 0.2, spine_x + 1.0, BAND_Y + 2.2)
     met3_column(LADDER_X + 31.0, BAND_Y + 0.2, pin_y + 0.2, width=2.0)
     supply_stack(LADDER_X + 31.0, pin_y, top=3)
@@ -207,21 +216,22 @@ def ladder():
     via2(en_x, en_y)
 
 
-def sense(npd_x):
+def sense(npd_x, npd_tap):
     instance("rawl_sense", SENSE_X, SENSE_Y)
 
-    # npd from the middle of its strap, zq from the pad edge, both into the sense cell's left edge
+    # npd from the middle of its strap, zq from the top of its pin, both into the sense cell's left edge
     npd_y = BAND_Y - 0.4
     npd_column = SENSE_X - 1.0
-    met3_column(npd_x, ROW_Y + 13.4, npd_y, width=1.0)
+    met3_column(npd_x, npd_tap, npd_y, width=1.0)
     via2(npd_x, npd_y)
     track(npd_y, npd_x, npd_column)
     zq_y = BAND_Y + 3.0
     zq_column = SENSE_X - 1.7
-    via3(1.0, ROW_Y + 19.0)
-    met3_column(1.0, ROW_Y + 19.0, zq_y, width=1.0)
-    via2(1.0, zq_y)
-    track(zq_y, 1.0, zq_column)
+    zq_x, zq_tap = ZQ_PIN / 2, ROW_Y + P_OUT[1] - 0.5
+    via3(zq_x, zq_tap)
+    met3_column(zq_x, zq_tap, zq_y, width=1.0)
+    via2(zq_x, zq_y)
+    track(zq_y, zq_x, zq_column)
     for net, x, y in (("npd", npd_column, npd_y), ("zq", zq_column, zq_y)):
         top = SENSE_Y + SENSE_PINS[net]
         rect("met2", x - 0.13, y, x + 0.13, top)
@@ -298,10 +308,10 @@ def analog():
     start("rawl_analog")
     channel()
     replicas()
-    npd_x = straps()
+    npd_x, npd_tap = straps()
     supplies()
     ladder()
-    sense(npd_x)
+    sense(npd_x, npd_tap)
     comparator()
 
 

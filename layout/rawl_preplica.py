@@ -1,32 +1,33 @@
 from primitives import (
-    PAD, STRIP, TAP, TRACK_PITCH, WIRE, centred, gate_pad, metal_column, mos_row, pin, poly_contact, rect, save,
-    start, strip_li, strip_metal, stub, tap, track, via1, via_block)
+    HEAD, LEG_GAP, LEG_PAD, LEG_POLY, LEG_STRIP, PAD, TAP, TRACK_PITCH, WIRE, centred, cover, leg, mos_row, pin,
+    poly_contact, rect, save, start, strip_li, strip_metal, stub, tap, track, via1, via_block)
 
-# rows 0 and 2: the leg at each k, where k = 15 - c left of the centre line and c - 16 right of it
+# rows 0 and 2: the net of the legs k places left and right of the centre line
 OUTER = {
-    0: "gate5", 1: "gate4", 2: "gate5", 3: "gate3", 4: "gate5", 5: "gate4", 6: "gate5", 7: "gate2",
-    8: "gate5", 9: "gate4", 10: "gate5", 11: "gate3", 12: "gate5", 13: "gate4", 14: "gate5", 15: "gate6",
+    1: "gate5", 2: "gate4", 3: "gate5", 4: "gate3", 5: "gate5", 6: "gate4", 7: "gate5", 8: "gate2",
+    9: "gate5", 10: "gate4", 11: "gate5", 12: "gate3", 13: "gate5", 14: "gate4", 15: "gate5", 16: "gate6",
+    # the main device's 8-leg part
+    17: "gate6", 18: "gate6",
 }
 
-# row 1 by column; its two gateh fingers are the half finger's series pair
-CENTRE = {13: "gate1", 14: "gate0", 15: "gateh", 16: "gateh", 17: "gate6", 18: "gate1"}
-CENTRE.update({column: "gate6" for column in [*range(2, 13), *range(19, 31)]})
-
-HALF = "gateh"
+# row 1, either side of the half pair; the LSB leg has a main leg as its mirror image
+CENTRE = {1: ("gate0", "gate6"), 2: "gate1"}
+CENTRE.update({k: "gate6" for k in range(3, 17)})
 
 # gate lines in port order, which is also the order of their drivers, tracks and trunks
 GATES = ["gateh", "gate6", "gate5", "gate4", "gate3", "gate2", "gate1", "gate0"]
 INPUTS = ["onh", "on6", "on5", "on4", "on3", "on2", "on1", "on0"]
 
-OTHER = {"source": "drain", "drain": "source"}
+# islands: polys of neighbouring islands 0.85 um apart, the two halves of the half pair at the diffusion space
+ISLAND_GAP = 0.85 - LEG_STRIP
+HALF_GAP = 0.27
 
-# strip stacks and bands above each row
-SOURCE_STACK = 0.35
-DRAIN_STACK = 1.2
-# from a drain stack to the next row's lowest track: half its met2 (0.34), a space and half a track
-STACK_CLEARANCE = 0.61
-BAND_GAP = 0.4
-SPINE = 3.5
+# source and out bands either side of the polys' middle, and the spines beside the array
+BAND_GAP = 0.5
+SPINE = 2.5
+
+# polys' far end to the next row's body tap, clear of poly.9 and of rpm.6 at an ntap's n+
+POLY_TAP = 0.55
 
 # side tap columns and gate trunks
 TAP_GAP = 0.45
@@ -40,41 +41,37 @@ DRIVER_PITCH = 2.8
 PORT_Y = -0.6
 
 
-def placement():
-    outer = {}
-    for k, net in OUTER.items():
-        outer[15 - k] = net
-        outer[16 + k] = net
-    return [outer, dict(CENTRE), outer]
+def islands(nets, half, length):
+    """islands of a row, left to right, as (source strip x, sides, gate nets left to right, role)
 
-
-def roles(columns):
-    """role of each strip of a row, from the strip left of its first finger"""
-    first, last = min(columns), max(columns)
-    if sorted(columns) != list(range(first, last + 1)):
-        raise ValueError("a replica row has a gap")
-    result = ["source"]
-    for column in range(first, last + 1):
-        if result[-1] == "middle":
-            result.append(OTHER[result[-2]])
-        elif columns[column] == HALF and columns.get(column + 1) == HALF:
-            result.append("middle")
-        else:
-            result.append(OTHER[result[-1]])
-    if result[-1] != "source":
-        raise ValueError("a replica row must end on a source strip")
-    return result
-
-
-def strip_stack(x, y):
-    """two via1 and two via2 from a strip's met1 up to its band"""
-    centred("met1", x, y, WIRE, 0.64)
-    for offset in (-0.16, 0.16):
-        centred("via1", x, y + offset, 0.15, 0.15)
-    centred("met2", x, y, 0.37, 0.68)
-    for offset in (-0.2, 0.2):
-        centred("via2", x, y + offset, 0.2, 0.2)
-    centred("met3", x, y, 0.37, 0.73)
+    nets gives each k its net, or a (left, right) pair where the two sides differ. Legs pair up outward
+    from the centre; where a side holds an odd count, its k = 1 leg shares one source strip on the centre
+    line with the other side's. A dummy leg stands alone at each end.
+    """
+    pitch = LEG_STRIP + length
+    pair = 2 * pitch + LEG_STRIP
+    single = pitch + LEG_STRIP
+    sides = {side: [net[side > 0] if isinstance(net, tuple) else net for _, net in sorted(nets.items())]
+             for side in (-1, 1)}
+    result = []
+    if half:
+        edge = HALF_GAP / 2 + single
+        result += [(-HALF_GAP / 2 - LEG_STRIP / 2, (-1,), ["gateh"], "upper"),
+                   (HALF_GAP / 2 + LEG_STRIP / 2, (1,), ["gateh"], "lower")]
+    elif len(nets) % 2:
+        edge = pair / 2
+        result.append((0.0, (-1, 1), [sides[-1][0], sides[1][0]], "legs"))
+        sides = {side: legs[1:] for side, legs in sides.items()}
+    else:
+        edge = -ISLAND_GAP / 2
+    for side, legs in sides.items():
+        start = edge + ISLAND_GAP
+        for index in range(0, len(legs), 2):
+            inner, outer = legs[index:index + 2]
+            result.append((side * (start + pitch + LEG_STRIP / 2), (-1, 1), [inner, outer][::side], "legs"))
+            start += pair + ISLAND_GAP
+        result.append((side * (start + LEG_STRIP / 2 + pitch), (-side,), [], "dummy"))
+    return sorted(result)
 
 
 def drivers(chains, flipped, left, right):
@@ -128,17 +125,18 @@ def drivers(chains, flipped, left, right):
             "lower_top": lower_y + lower[1], "ends": ends}
 
 
-def replica(kind, width, length, band, chains):
-    """finger array, gate drivers, straps and ports of a replica cell"""
-    pitch = STRIP + length
+def replica(kind, width, length, poly_length, chains, outer, centre):
+    """leg array, gate drivers, straps and ports of a replica cell"""
     source, other = ("ovdd", "vss") if kind == "p" else ("vss", "ovdd")
-    rows = placement()
-    firsts = [min(columns) for columns in rows]
-    lasts = [max(columns) for columns in rows]
+    body_kind = "n" if kind == "p" else "p"
+    plan = [islands(outer, False, length), islands(centre, True, length), islands(outer, False, length)]
+    pitch = LEG_STRIP + length
 
     # x plan: trunks, tap column, array, tap column, source spine
-    left_edge = (min(firsts) - 1) * pitch - STRIP / 2
-    right_edge = (max(lasts) + 2) * pitch + STRIP / 2
+    shift = 0.5 - min(island[0] for row in plan for island in row) + pitch + LEG_STRIP / 2
+    plan = [[(x + shift, *rest) for x, *rest in row] for row in plan]
+    left_edge = min(island[0] for row in plan for island in row) - pitch - LEG_STRIP / 2
+    right_edge = max(island[0] for row in plan for island in row) + pitch + LEG_STRIP / 2
     tap_left = (left_edge - TAP_GAP - TAP, left_edge - TAP_GAP)
     tap_right = (right_edge + TAP_GAP, right_edge + TAP_GAP + TAP)
     trunk_x = {net: tap_left[0] - TRUNK_GAP - TRACK_PITCH * index for index, net in enumerate(GATES)}
@@ -166,65 +164,67 @@ def replica(kind, width, length, band, chains):
         trunk_low[net] = level
     channel_top = driver["top_edge"] + TRACK_PITCH * len(GATES)
 
-    # y plan: each row has its gate tracks below it and its source and drain stacks above it
-    tracks = [[net for net in GATES if net in columns.values()] for columns in rows]
-    least = width + SOURCE_STACK + DRAIN_STACK + STACK_CLEARANCE + PAD + TRACK_PITCH * max(len(nets) for nets in tracks)
-    row_pitch = max(least, 2 * band + 2 * BAND_GAP)
-    first_y = channel_top + TRACK_PITCH + PAD + TRACK_PITCH * len(tracks[0])
+    # y plan: a body tap and the gate tracks under each row's fingers, the polys above them
+    tracks = [[net for net in GATES if any(net in nets for _, _, nets, _ in row)] for row in plan]
+    below = LEG_PAD + TRACK_PITCH * (max(len(nets) for nets in tracks) + 1)
+    above = width + LEG_GAP + 2 * HEAD + poly_length
+    row_pitch = below + above + POLY_TAP + TAP / 2
+    first_y = channel_top + below
     trunk_high = dict(trunk_low)
+    taps = {"legs": ("source", "out"), "upper": ("source",), "lower": ("out",), "dummy": ("source",)}
+    column = {-1: tap_left[1] - TAP / 2, 1: tap_right[0] + TAP / 2}
 
-    source_bands, drain_bands = [], []
-    for number, columns in enumerate(rows):
+    bodies = []
+    for number, row in enumerate(plan):
         y = first_y + number * row_pitch
-        first, last = min(columns), max(columns)
-        nets = [source] + [columns[c] for c in range(first, last + 1)] + [source]
-        strip_roles = ["source"] + roles(columns) + ["source"]
-        # licons 0.04 um from the strip ends, the most that a finger holds
-        row = mos_row(kind, (first - 1) * pitch, y, width, length, nets, margin=0.04)
-        source_y = row.top + SOURCE_STACK
-        drain_y = source_y + DRAIN_STACK
+        levels = {net: y - LEG_PAD - TRACK_PITCH * (index + 1) for index, net in enumerate(tracks[number])}
+        reach, legs, roles = {}, [], {}
+        for x, sides, nets, role in row:
+            drawn = leg(kind, x, y, width, length, poly_length, sides, taps[role])
+            legs.append(drawn)
+            roles[role] = drawn
+            if role == "dummy":
+                # drain, gate and upper head on the tap column, which is on the source net
+                end = column[-sides[0]]
+                drain = drawn.strips[1 if sides[0] > 0 else 0]
+                gate_x, gate_y = drawn.contacts[0]
+                rect("met1", min(gate_x, end), gate_y - 0.16, max(gate_x, end), gate_y + 0.16)
+                rect("met1", min(drain, end), y + width / 2 - WIRE / 2, max(drain, end), y + width / 2 + WIRE / 2)
+                upper = drawn.heads[0][1][1]
+                rect("met1", min(drain, end), upper - 0.16, max(drain, end), upper + 0.16)
+            for (gate_x, gate_y), net in zip(drawn.contacts, nets):
+                stub(gate_x, gate_y, levels[net])
+                via1(gate_x, levels[net])
+                reach[net] = max(reach.get(net, gate_x), gate_x)
 
-        # gates down to their tracks
-        levels = {net: y - PAD - TRACK_PITCH * (index + 1) for index, net in enumerate(tracks[number])}
-        reach = {}
-        for index, net in enumerate(nets):
-            if index in (0, len(nets) - 1):
-                continue
-            x, pad = gate_pad(row, index, -1)
-            stub(x, pad, levels[net])
-            via1(x, levels[net])
-            reach[net] = max(reach.get(net, x), x)
+        # the half pair's middle: the upper leg's far head down to the lower leg's source strip
+        if "upper" in roles:
+            far_x, far_y = roles["upper"].heads[0][1]
+            lower_x, lower_y = roles["lower"].source_tap
+            stub(lower_x, lower_y, far_y)
+            rect("met1", far_x - WIRE / 2, far_y - 0.16, lower_x + WIRE / 2, far_y + 0.16)
+
         # body tap under the gate tracks, as no finger may lie 15 um or more from one
-        body = y - PAD - TRACK_PITCH * (len(levels) + 1)
-        tap("n" if kind == "p" else "p", tap_left[1], body - TAP / 2, tap_right[0], body + TAP / 2, metal=False)
+        body = y - below
+        tap(body_kind, tap_left[1], body - TAP / 2, tap_right[0], body + TAP / 2, metal=False)
         for net, level in levels.items():
             via1(trunk_x[net], level)
             track(level, trunk_x[net], reach[net])
             trunk_high[net] = max(trunk_high[net], level)
 
-        # sources and drains up to their bands; the pair's middle strip stays in li
-        for index, role in enumerate(strip_roles):
-            if role == "middle":
-                continue
-            x = row.strips[index]
-            low, high = row.li[index]
-            metal_column(x, low, high)
-            stack_y = source_y if role == "source" else drain_y
-            rect("met1", x - WIRE / 2, low, x + WIRE / 2, stack_y)
-            strip_stack(x, stack_y)
-
-        # end dummies: drain, gate and source on the source net, tied to the tap columns
-        for index, strip, tap_x in ((0, 0, tap_left[1] - TAP / 2), (len(nets) - 1, len(nets), tap_right[0] + TAP / 2)):
-            x, pad = gate_pad(row, index, -1)
-            outer = row.strips[strip]
-            rect("met1", min(x, outer) - WIRE / 2, pad - 0.16, max(x, outer) + WIRE / 2, pad + 0.16)
-            rect("met1", outer - WIRE / 2, pad, outer + WIRE / 2, row.li[strip][1])
-            middle = y + width / 2
-            rect("met1", min(tap_x, outer), middle - WIRE / 2, max(tap_x, outer), middle + WIRE / 2)
-
-        source_bands.append((source_y + BAND_GAP - band, source_y + BAND_GAP))
-        drain_bands.append((source_y + 2 * BAND_GAP, source_y + 2 * BAND_GAP + band))
-    top = first_y + (len(rows) - 1) * row_pitch + width
+        # implants: p+ over fingers and polys alike in the pfet cell; in the nfet cell the polys' p+ runs
+        # on into the next body tap's, as a gap between them would be under psdm.1
+        poly_left = min(x for drawn in legs for (x, _), _ in drawn.heads) - LEG_POLY / 2 - 0.2
+        poly_right = max(x for drawn in legs for (x, _), _ in drawn.heads) + LEG_POLY / 2 + 0.2
+        poly_bottom, poly_top = legs[0].poly_bottom, legs[0].poly_top
+        rect("rpm", poly_left, poly_bottom - 0.2, poly_right, poly_top + 0.2)
+        if kind == "p":
+            rect("psdm", legs[0].left - 0.125, y - 0.125, legs[-1].right + 0.125, poly_top + 0.2)
+        else:
+            cover("nsdm", legs)
+            rect("psdm", poly_left, poly_bottom - 0.2, poly_right, poly_top + POLY_TAP)
+        bodies.append(body)
+    top = poly_top
 
     # gate trunks
     for net in GATES:
@@ -232,33 +232,37 @@ def replica(kind, width, length, band, chains):
         rect("met1", x - WIRE / 2, trunk_low[net] - 0.16, x + WIRE / 2, trunk_high[net] + 0.16)
 
     # body taps at both ends of the rows, standing on the drivers' upper rail
-    body = "n" if kind == "p" else "p"
     tap_top = top + 0.3
-    tap(body, tap_left[0], driver["top_edge"], tap_left[1], tap_top)
-    tap(body, tap_right[0], driver["top_edge"], tap_right[1], tap_top)
+    tap(body_kind, tap_left[0], driver["top_edge"], tap_left[1], tap_top)
+    tap(body_kind, tap_right[0], driver["top_edge"], tap_right[1], tap_top)
     if kind == "p":
         rect("nwell", tap_left[0] - 0.18, driver["upper"] - 0.18, tap_right[1] + 0.18, tap_top + 0.18)
     else:
         rect("nwell", tap_left[0] - 0.18, -0.18, tap_right[1] + 0.18, driver["lower_top"] + 0.18)
 
-    # straps: a met3 and met4 band over every row for each net, joined by a spine at each side
-    # The extraction holds no resistance, so the straps were sized by hand with Magic's 47 mohm/sq for met3
-    # and met4 and 3.41 ohm a via3: the far drain stack is 0.35 ohm (pfet) and 0.37 ohm (nfet) from the pin.
-    for low, high in drain_bands:
+    # straps: a met3 and met4 band for each net over every row, joined by a spine at each side
+    # The row is split halfway between its body tap and the next: the source band below, the out band above.
+    # The extraction holds no resistance, so the straps were sized by hand with Magic's 47 mohm/sq for met3 and
+    # met4, which run in parallel over the via3 arrays, and 3.41 ohm a via3: the far out tap is 0.26 ohm (pfet)
+    # and 0.32 ohm (nfet) from its pin, the far source tap 0.26 ohm and 0.32 ohm.
+    splits = [body + row_pitch / 2 for body in bodies]
+    source_bands = [(body + BAND_GAP / 2, split - BAND_GAP / 2) for body, split in zip(bodies, splits)]
+    out_bands = [(split + BAND_GAP / 2, split + row_pitch / 2 - BAND_GAP / 2) for split in splits[:-1]]
+    out_bands.append((splits[-1] + BAND_GAP / 2, top + 0.3))
+    for low, high in out_bands:
         via_block(out_spine[1], low, right_edge, high, 3)
-    via_block(out_spine[0], drain_bands[0][0], out_spine[1], drain_bands[-1][1], 3)
-    # the far source stack: 0.36 ohm (pfet) and 0.38 ohm (nfet)
+    via_block(out_spine[0], out_bands[0][0], out_spine[1], out_bands[-1][1], 3)
     for low, high in source_bands:
         via_block(left_edge, low, source_spine[0], high, 3)
     via_block(source_spine[0], source_bands[0][0], source_spine[1], source_bands[-1][1], 3)
 
     # ports
-    pin("out", "met4", out_spine[0], drain_bands[1][0], out_spine[1], drain_bands[1][1])
+    pin("out", "met4", out_spine[0], out_bands[1][0], out_spine[1], out_bands[1][1])
     pin(source, "met4", source_spine[0], source_bands[1][0], source_spine[1], source_bands[1][1])
     pin(other, "met1", tap_left[0], driver["bottom"] - 0.165, tap_left[0] + 2.0, driver["bottom"] + 0.165)
 
 
 if __name__ == "__main__":
     start("rawl_preplica")
-    replica("p", 0.6, 0.16, 2.5, [(name, gate) for name, gate in zip(INPUTS, GATES)])
+    replica("p", 0.6, 0.16, 5.0, [(name, gate) for name, gate in zip(INPUTS, GATES)], OUTER, CENTRE)
     save()

@@ -18,8 +18,8 @@ xk ovdd vss vsen vrefs clk cmp_en cmp rawl_comparator
 
 * search-current straps, metal4 under its resistor marker as drawn
 * the sense gates tap the pad and the middle of npd, so these drops stay in the measured error
-rza zqa zq sky130_fd_pr__res_generic_m4 w=13.1 l=1.62 $ A's output spine abuts the pad edge, full spine height
-rnb npdb npd sky130_fd_pr__res_generic_m4 w=13.1 l=2 $ facing spines of B and C, 2 um each side of the tap
-rnc npd npdc sky130_fd_pr__res_generic_m4 w=13.1 l=2 $ drawn as rnb, so the two cancel in the pull-down balance
+rza zqa zq sky130_fd_pr__res_generic_m4 w=35.71 l=1 $ over A's gate trunks to the pad edge, full height of A's output spine
+rnb npdb npd sky130_fd_pr__res_generic_m4 w=34.96 l=1.5 $ facing spines of B and C where both run, 1.5 um each side of the tap
+rnc npd npdc sky130_fd_pr__res_generic_m4 w=34.96 l=1.5 $ drawn as rnb, so the two cancel in the pull-down balance
 
 .ends rawl_analog

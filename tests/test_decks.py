@@ -264,9 +264,24 @@ def test_calibrate_supply_known(tmp_path, case):
                            100 * (228 - 240) / 240)],
                          ids=["pull-up open", "pull-down open"])
 def test_calibrate_open_driver_gives_no_error(tmp_path, case, open_figure, other_figure, other_pct):
-    figures, _ = run_calibrate(case, tmp_path)
+    figures, output = run_calibrate(case, tmp_path)
     assert open_figure not in figures
     assert figures[other_figure] == pytest.approx(other_pct, abs=0.01)
+
+    # the open unit gives no resistance at any point, and the other one its own at all three
+    open_side, other_side = open_figure[:2], other_figure[:2]
+    other_ohm = 240 * (1 + other_pct / 100)
+    unit = {"pu": "pull-up", "pd": "pull-down"}
+    for percent in (20, 50, 80):
+        assert f"ron_{open_side}_{percent}" not in figures
+        assert f"the {unit[open_side]} unit does not conduct at {percent}% of OVDD" in output
+        assert figures[f"ron_{other_side}_{percent}"] == pytest.approx(other_ohm / 240, rel=1e-4)
+    assert "mm_pupd_pct" not in figures
+    assert "no pull-up and pull-down pair at OVDD/2 for mm_pupd_pct" in output
+
+    drive = (tmp_path / "calibrate_drive.txt").read_text()
+    assert ("pu_half_off" in drive) == (open_side == "pd")
+    assert ("pu_error_pct" in drive) == (open_side == "pd")
 
 
 def test_calibrate_without_done_gives_no_supply_figures(tmp_path):
@@ -279,7 +294,9 @@ def test_calibrate_without_done_gives_no_supply_figures(tmp_path):
     # the driver units still hold the reset codes, which are no calibration's result
     assert "pu_error_pct" not in figures
     assert "pd_error_pct" not in figures
+    assert not [name for name in figures if name.startswith(("ron_", "mm_"))]
     assert "DONE is low when the driver units are read" in output
+    assert (tmp_path / "calibrate_drive.txt").read_text().split() == ["vdrv", "1.8"]
 
 
 @pytest.mark.parametrize("case, r_zq, r_npd", [("sense_known.spice", 1000, 2000),
@@ -312,28 +329,6 @@ def test_sense_load_without_comparator_fails(tmp_path):
         run_deck("sense_load.sp", "sense_known.spice", tmp_path)
 
 
-# pull-up G = (2.5 mS + 21.5 x 0.1 mS)(1 + s/2) and pull-down G = (2.0 mS + 42.5 x 0.05 mS)(1.5 - s/2)
-# at VOUT = s OVDD, so the pull-up falls and the pull-down rises with s
-RON_CODES = (".param code_pu=32 code_pd=32", ".param code_pu=21 code_pd=42")
-
-
-@pytest.mark.parametrize("share", [0.2, 0.5, 0.8])
-def test_ron_known(tmp_path, share):
-    figures, _ = run_deck("ron.sp", "ron_known.spice", tmp_path, replace=[RON_CODES])
-    percent = round(100 * share)
-    assert figures["code_pu"] == 21
-    assert figures["code_pd"] == 42
-    assert figures[f"ron_pu_{percent}"] == pytest.approx(1 / (4.65e-3 * (1 + share / 2)) / 240, rel=1e-4)
-    assert figures[f"ron_pd_{percent}"] == pytest.approx(1 / (4.125e-3 * (1.5 - share / 2)) / 240, rel=1e-4)
-
-
-def test_ron_open_gives_no_figure(tmp_path):
-    figures, output = run_deck("ron.sp", "ron_open.spice", tmp_path, replace=[RON_CODES])
-    assert not [name for name in figures if name.startswith("ron_")]
-    assert "the pull-up unit does not conduct at 50% of OVDD" in output
-    assert "the pull-down unit does not conduct at 50% of OVDD" in output
-
-
 @pytest.mark.parametrize("case, straps", [("wiring_known.spice", (0.5, 0.2, 0.3)),
                                           ("wiring_rotated.spice", (0.3, 0.5, 0.2))])
 def test_wiring_known(tmp_path, case, straps):
@@ -354,9 +349,9 @@ def test_wiring_open_strap_is_refused(tmp_path, case, name):
         model.take(model.read_figures(output), model.WIRING_FIGURES, "wiring")
 
 
-# straps deck stand-ins: A and B 2.5 mS + code 0.1 mS, C 2.0 mS + code 0.1 mS, at codes 18 and 20
-G_A = 2.5e-3 + 18 * 0.1e-3
-G_C = 2.0e-3 + 20 * 0.1e-3
+# straps deck stand-ins: A and B 2.5 mS + code 0.1 mS, C 2.0 mS + code 0.1 mS, at codes 20 and 21
+G_A = 2.5e-3 + 20 * 0.1e-3
+G_C = 2.0e-3 + 21 * 0.1e-3
 
 
 @pytest.mark.parametrize("case, rza, rnb, rnc, pull_up_pct, pull_down_pct",
@@ -415,3 +410,90 @@ def test_calibrate_reference_offsets(tmp_path, zq_route, ground_offset, codes):
     pull_down_ohm = 1 / (3.90e-3 + 6e-6 * codes[1])
     assert figures["pu_error_pct"] == pytest.approx(100 * (pull_up_ohm - 240) / 240, abs=0.01)
     assert figures["pd_error_pct"] == pytest.approx(100 * (pull_down_ohm - 240) / 240, abs=0.01)
+
+
+# calibrate deck on a stand-in whose A, B and C are those above, with the comparator's threshold
+# 12 mV above OVDD/2 and driver units that have a half finger and a known slope against VOUT
+SPLIT_THRESHOLD = 0.012
+
+
+def split_pull_up(code, vout, half, vdd=1.8):
+    return (3.95e-3 + 6e-6 * code + 60e-6 * half) * (1 + 0.7 * (vout - vdd / 2))
+
+
+def split_pull_down(code, vout, half, vdd=1.8):
+    return (3.90e-3 + 6e-6 * code + 30e-6 * half) * (1 - 0.5 * (vout - vdd / 2))
+
+
+def replica_a_at_pin(code):
+    return 1 / (1 / (3.95e-3 + 6e-6 * code) + 1.5)
+
+
+def split_search(zq_route, ground_offset, vdd=1.8):
+    """The stand-in's pull-up code and ZQ's voltage at its final comparison."""
+    pad = 240 + zq_route
+    trip = vdd / 2 + SPLIT_THRESHOLD
+    pin_trip = (trip + ground_offset) / pad / (vdd - trip)
+    code = math.floor((1 / (1 / pin_trip - 1.5) - 3.95e-3) / 6e-6)
+    conductance = replica_a_at_pin(code)
+    v_zq = (vdd * conductance - ground_offset / pad) / (conductance + 1 / pad)
+    return code, v_zq
+
+
+def run_post(folder, vdd=1.8):
+    post = subprocess.run([sys.executable, str(ROOT / "bench" / "calibrate_post.py"),
+                           str(folder / "calibrate_digital.txt"), "--vdd", str(vdd)],
+                          capture_output=True, text=True, timeout=120)
+    assert post.returncode == 0, post.stdout + post.stderr
+    figures = {}
+    for line in post.stdout.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures, post.stdout
+
+
+@pytest.mark.parametrize("percent", [20, 50, 80])
+def test_calibrate_driver_resistance_known(tmp_path, percent):
+    # the pull-up unit's resistance falls with VOUT and the pull-down unit's rises, both half finger on
+    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
+        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
+    figures, _ = run_deck("calibrate.sp", "calibrate_split_known.spice", tmp_path)
+    levels = final_levels(tmp_path)
+    code_pu, code_pd = final_code(levels, "code_pu"), final_code(levels, "code_pd")
+    assert code_pu == split_search(0, 0)[0] == 59
+
+    vout = percent / 100 * VDD
+    pull_up = 1 / split_pull_up(code_pu, vout, 1) / 240
+    pull_down = 1 / split_pull_down(code_pd, vout, 1) / 240
+    assert figures[f"ron_pu_{percent}"] == pytest.approx(pull_up, rel=1e-4)
+    assert figures[f"ron_pd_{percent}"] == pytest.approx(pull_down, rel=1e-4)
+
+    # the errors keep their meaning, the resistance at OVDD/2 against 240 ohm
+    at_half_pu = 1 / split_pull_up(code_pu, VDD / 2, 1)
+    at_half_pd = 1 / split_pull_down(code_pd, VDD / 2, 1)
+    assert figures["pu_error_pct"] == pytest.approx(100 * (at_half_pu - 240) / 240, abs=1e-3)
+    assert figures["pd_error_pct"] == pytest.approx(100 * (at_half_pd - 240) / 240, abs=1e-3)
+    assert figures["mm_pupd_pct"] == pytest.approx(100 * (at_half_pu - at_half_pd) / 240, abs=1e-3)
+    assert figures["mm_pupd_pct"] < 0
+
+
+@pytest.mark.parametrize("zq_route, ground_offset", [(0, 0), (2, 0.005)], ids=["plain", "route and ground"])
+def test_calibrate_pull_up_split_known(tmp_path, zq_route, ground_offset):
+    # The half finger is 1.4% of the unit and ZQ sits 12 mV above OVDD/2, worth 0.8% on the unit's
+    # slope; reading the pad's resistor in place of the pin would miss the 5 mV offset's 0.5%.
+    if not (ROOT / "build" / "rtl" / "rawl_cosim.vvp").exists():
+        pytest.fail("build/rtl/rawl_cosim.vvp is missing; run make rtl")
+    parameters = f".param rzq=240 zq_route={zq_route} ground_offset={ground_offset}"
+    figures, _ = run_deck("calibrate.sp", "calibrate_split_known.spice", tmp_path,
+                          replace=[(CALIBRATE_PARAMETERS, parameters)])
+    post, _ = run_post(tmp_path)
+    code, v_zq = split_search(zq_route, ground_offset)
+    assert post["code_pu"] == code
+    assert abs(v_zq - VDD / 2 - SPLIT_THRESHOLD) < 1e-3
+
+    copy = replica_a_at_pin(code) / split_pull_up(code, v_zq, 0) - 1
+    total = figures["pu_error_pct"] / 100
+    assert total == pytest.approx(1 / split_pull_up(code, VDD / 2, 1) / 240 - 1, abs=1e-5)
+    assert post["pu_copy_error_pct"] == pytest.approx(100 * copy, abs=2e-3)
+    assert post["pu_search_error_pct"] == pytest.approx(100 * ((1 + total) / (1 + copy) - 1), abs=2e-3)

@@ -18,7 +18,7 @@ WORK_LAYOUT = {
     "reports/timing_fast.rpt": "flow_timing_hold_worse.rpt",
     "reports/unrouted.rpt": "flow_unrouted.rpt",
     "reports/power_idle.rpt": "flow_power_idle.rpt",
-    "reports/power_track.rpt": "flow_power_idle.rpt",
+    "reports/power_track.rpt": "flow_power_track.rpt",
     "reports/power_run.rpt": "flow_power_idle.rpt",
     "orfs/logs/sky130hd/rawl_fsm/base/5_2_route.json": "flow_route_metrics.json",
     "orfs/logs/sky130hd/rawl_fsm/base/6_report.json": "flow_final_metrics.json",
@@ -83,7 +83,83 @@ def test_reader_prints_every_figure(tmp_path):
     assert float(figures["core_area_um2"]) == pytest.approx(5885.64)
     assert figures["cells"] == "374"
     assert float(figures["idle_current_ua"]) == pytest.approx(2.077, abs=1e-3)
-    assert float(figures["track_current_ua"]) == pytest.approx(2.077, abs=1e-3)
+    assert float(figures["track_current_ua"]) == pytest.approx(2.121, abs=1e-3)
+    assert float(figures["track_clock_tree_ua"]) == pytest.approx(0.4, abs=1e-4)
+
+
+# TRACK-high breakdown
+TRACK_REPORT = CASES / "flow_power_track.rpt"
+TRACK_BREAKDOWN = {
+    "track_sync_ua": 0.3,
+    "track_clock_root_ua": 0.5,
+    "track_clock_tree_ua": 0.4,
+    "track_counter_low_ua": 0.6,
+    "track_counter_high_ua": 0.09,
+    "track_gates_ua": 0.15,
+    "track_other_ua": 0.081,
+}
+
+
+def edited_report(folder, old, new):
+    text = TRACK_REPORT.read_text()
+    assert old in text
+    path = folder / "power_track.rpt"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_track_breakdown():
+    groups = read_reports.grouped_current_ua(TRACK_REPORT)
+    assert groups == pytest.approx(TRACK_BREAKDOWN, abs=1e-4)
+    total = read_reports.supply_current_ua(TRACK_REPORT)
+    assert sum(groups.values()) == pytest.approx(total, abs=1e-4)
+
+
+def test_track_breakdown_in_reverse_order(tmp_path):
+    lines = TRACK_REPORT.read_text().splitlines()
+    path = tmp_path / "power_track.rpt"
+    path.write_text("\n".join(lines[:14] + lines[14:][::-1]) + "\n")
+    assert read_reports.grouped_current_ua(path) == pytest.approx(TRACK_BREAKDOWN, abs=1e-4)
+
+
+def test_track_breakdown_missing_report_fails(tmp_path):
+    with pytest.raises(read_reports.ReportError, match="cannot be read"):
+        read_reports.grouped_current_ua(tmp_path / "power_track.rpt")
+
+
+def test_track_breakdown_without_listing_fails():
+    with pytest.raises(read_reports.ReportError, match="instance listing"):
+        read_reports.grouped_current_ua(CASES / "flow_power_idle.rpt")
+
+
+@pytest.mark.parametrize("old, new", [
+    (" 3.6000e-07 short_meta", " n/a short_meta"),
+    (" 2.7000e-07 track_gate.icg", " track_gate.icg"),
+    ("FILLER_0_0", "FILLER_0_0 extra"),
+    ("--------------------------------------------\n 1.0800e-06", " 1.0800e-06"),
+])
+def test_track_breakdown_garbled_fails(tmp_path, old, new):
+    with pytest.raises(read_reports.ReportError):
+        read_reports.grouped_current_ua(edited_report(tmp_path, old, new))
+
+
+def test_track_breakdown_unknown_instance_fails(tmp_path):
+    path = edited_report(tmp_path, "ack_seen_low$_DFFE_PN1P_", "ack_seen_high$_DFFE_PN1P_")
+    with pytest.raises(read_reports.ReportError, match="ack_seen_high.* is in no group"):
+        read_reports.grouped_current_ua(path)
+
+
+def test_track_breakdown_instance_in_two_groups_fails():
+    groups = read_reports.TRACK_GROUPS + (("track_root_copy_ua", [r"clkbuf_0_clk"]),)
+    with pytest.raises(read_reports.ReportError, match="clkbuf_0_clk is in track_clock_root_ua and "):
+        read_reports.grouped_current_ua(TRACK_REPORT, groups)
+
+
+@pytest.mark.parametrize("total", ["7.6356e-06", "3.8180e-06", "-3.8178e-06"])
+def test_track_breakdown_sum_off_the_total_fails(tmp_path, total):
+    path = edited_report(tmp_path, "3.8178e-06 100.0%", f"{total} 100.0%")
+    with pytest.raises(read_reports.ReportError, match="sum to"):
+        read_reports.grouped_current_ua(path)
 
 
 def test_reader_fails_without_a_report(tmp_path):
