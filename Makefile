@@ -9,7 +9,7 @@ VVP := build/rtl/rawl_cosim.vvp
 DRAWN := rawl_comparator rawl_ladder rawl_sense rawl_preplica rawl_nreplica
 GDS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all rtl layout lef plot calibrate replica offset model model-parameters zq-open zq-route ground-offset crossings noise sense-load mismatch-terms plots track-plot flow signoff test check clean
+.PHONY: all rtl layout lef plot calibrate replica offset model model-parameters zq-open zq-route ground-offset crossings noise sense-load unit-leg mismatch-terms plots track-plot flow signoff test check clean
 
 all: rtl
 
@@ -152,6 +152,16 @@ sense-load: rtl layout
 	{ echo "# written by make sense-load from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout signoff || echo ' with uncommitted changes'): sense_load bench on the extracted sense cell and comparator, small-signal capacitance at 1 MHz, signoff sim exit status $$status"; \
 	  cat build/sense_load.log; } > doc/runs/sense_load.txt; \
 	cat doc/runs/sense_load.txt; \
+	exit $$status
+
+# one unit leg of each replica at the four corners and at ff, 85 C, 1.98 V, recorded in doc/runs (not run in CI)
+unit-leg: rtl layout
+	@mkdir -p build doc/runs
+	$(SIGNOFF) sim bench/crossings.toml unit_leg --corner tt,ss_hot,ff_cold,ss_cold,ff_hot_1v98 --samples 0 -j 5 --out build/unit_leg > build/unit_leg.log 2>&1; \
+	status=$$?; \
+	{ echo "# written by make unit-leg from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench signoff || echo ' with uncommitted changes'): unit_leg bench, one leg of each replica cell (schematic) with its output at 0.2, 0.5 and 0.8 OVDD, signoff sim exit status $$status"; \
+	  cat build/unit_leg.log; } > doc/runs/unit_leg.txt; \
+	cat doc/runs/unit_leg.txt; \
 	exit $$status
 
 # the pull-up error's two terms over mismatch samples at ff_cold and ff_hot_1v98, recorded in doc/runs (not run in CI)

@@ -497,3 +497,27 @@ def test_calibrate_pull_up_split_known(tmp_path, zq_route, ground_offset):
     assert total == pytest.approx(1 / split_pull_up(code, VDD / 2, 1) / 240 - 1, abs=1e-5)
     assert post["pu_copy_error_pct"] == pytest.approx(100 * copy, abs=2e-3)
     assert post["pu_search_error_pct"] == pytest.approx(100 * ((1 + total) / (1 + copy) - 1), abs=2e-3)
+
+
+@pytest.mark.parametrize("percent", [20, 50, 80])
+def test_unit_leg_known(tmp_path, percent):
+    # each cell's own leg at every point, with unequal values so that a swap shows
+    figures, _ = run_deck("unit_leg.sp", "unit_leg_known.spice", tmp_path)
+    assert figures[f"r_leg_p_{percent}"] == pytest.approx(10e3, rel=1e-6)
+    assert figures[f"r_leg_n_{percent}"] == pytest.approx(12e3, rel=1e-6)
+    assert figures[f"poly_share_p_{percent}"] == pytest.approx(0.4, abs=1e-6)
+    assert figures[f"poly_share_n_{percent}"] == pytest.approx(0.75, abs=1e-6)
+
+
+def test_unit_leg_open_gives_no_figure(tmp_path):
+    figures, output = run_deck("unit_leg.sp", "unit_leg_open.spice", tmp_path)
+    assert not [name for name in figures if name.startswith(("r_leg_n", "poly_share_n"))]
+    assert "the pull-down leg does not conduct at 80% of OVDD" in output
+    assert figures["r_leg_p_50"] == pytest.approx(10e3, rel=1e-6)
+
+
+def test_unit_leg_without_drain_node_fails(tmp_path):
+    # the poly share needs the leg's inner node; without it ngspice prints no number for it
+    figures, _ = run_deck("unit_leg.sp", "unit_leg_no_drain.spice", tmp_path)
+    assert not isinstance(figures.get("poly_share_p_50"), float)
+    assert not isinstance(figures.get("poly_share_n_50"), float)
