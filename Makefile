@@ -70,13 +70,16 @@ model-parameters: rtl layout
 # the rows miss by design here, so the target checks ALARM and the kept reset codes instead
 zq-open: rtl layout
 	@mkdir -p build doc/runs
-	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --at rzq=1e9 > build/zq_open.log 2>&1; \
+	rm -rf build/zq_open
+	$(SIGNOFF) sim $(CONFIG) calibrate --corner tt --samples 0 --at rzq=1e9 --out build/zq_open > build/zq_open.log 2>&1; \
 	status=$$?; \
 	{ echo "# written by make zq-open from commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- spice bench layout rtl signoff || echo ' with uncommitted changes'): calibrate bench at tt with ZQ open (rzq = 1 Gohm), signoff sim exit status $$status"; \
 	  cat build/zq_open.log; } > doc/runs/zq_open_tt.txt; \
 	cat doc/runs/zq_open_tt.txt; \
-	grep -q 'calibrated=0, code_pu=32, code_pd=32, cycles_to_done=[0-9]*, alarm=1' build/zq_open.log \
-	  || { echo "zq-open: expected ALARM with both codes kept at 100000" >&2; exit 1; }
+	post=$$(cat build/zq_open/spec/calibrate/*/post.log); \
+	for expected in "calibrated = 0" "code_pu = 32" "code_pd = 32" "alarm = 1"; do \
+	  echo "$$post" | grep -qx "$$expected" || { echo "zq-open: expected ALARM with both codes kept at 100000, and no $$expected" >&2; exit 1; }; \
+	done
 
 # calibration with a reference offset and without it, from one commit, recorded in doc/runs
 # OFFSET_CONFIG and OFFSET_BENCH choose the configuration and its calibrate bench, such as the drawn top's
@@ -97,8 +100,8 @@ define offset_pair
 	  done; \
 	  echo; \
 	  for figure in pu_error_pct pd_error_pct code_pu code_pd; do \
-	    moved=$$(sed -n "s/^$(OFFSET_BENCH) $(2)[ :].* $$figure=\([^,]*\),.*/\1/p" $(OFFSET_RUNS)/$(1)/$(4).log); \
-	    plain=$$(sed -n "s/^$(OFFSET_BENCH) $(2)[ :].* $$figure=\([^,]*\),.*/\1/p" $(OFFSET_RUNS)/$(1)/0.log); \
+	    moved=$$(cat $(OFFSET_RUNS)/$(1)/$(4)/spec/$(OFFSET_BENCH)/*/run.log $(OFFSET_RUNS)/$(1)/$(4)/spec/$(OFFSET_BENCH)/*/post.log | sed -n "s/^$$figure = \([^ ]*\)$$/\1/p" | head -n 1); \
+	    plain=$$(cat $(OFFSET_RUNS)/$(1)/0/spec/$(OFFSET_BENCH)/*/run.log $(OFFSET_RUNS)/$(1)/0/spec/$(OFFSET_BENCH)/*/post.log | sed -n "s/^$$figure = \([^ ]*\)$$/\1/p" | head -n 1); \
 	    if [ -n "$$moved" ] && [ -n "$$plain" ]; then \
 	      echo "# $$figure $$moved with $(3) = $(4) $(5), $$plain with 0, moved by $$(awk "BEGIN { printf \"%+.5g\", $$moved - ($$plain) }")"; \
 	    else \

@@ -100,10 +100,11 @@ TRACK_BREAKDOWN = {
 }
 
 
-def edited_report(folder, old, new):
-    text = TRACK_REPORT.read_text()
+def edited_copy(source, folder, old, new):
+    """a copy of a case in folder with its first old replaced by new"""
+    text = source.read_text()
     assert old in text
-    path = folder / "power_track.rpt"
+    path = folder / source.name
     path.write_text(text.replace(old, new, 1))
     return path
 
@@ -140,11 +141,11 @@ def test_track_breakdown_without_listing_fails():
 ])
 def test_track_breakdown_garbled_fails(tmp_path, old, new):
     with pytest.raises(read_reports.ReportError):
-        read_reports.grouped_current_ua(edited_report(tmp_path, old, new))
+        read_reports.grouped_current_ua(edited_copy(TRACK_REPORT, tmp_path, old, new))
 
 
 def test_track_breakdown_unknown_instance_fails(tmp_path):
-    path = edited_report(tmp_path, "ack_seen_low$_DFFE_PN1P_", "ack_seen_high$_DFFE_PN1P_")
+    path = edited_copy(TRACK_REPORT, tmp_path, "ack_seen_low$_DFFE_PN1P_", "ack_seen_high$_DFFE_PN1P_")
     with pytest.raises(read_reports.ReportError, match="ack_seen_high.* is in no group"):
         read_reports.grouped_current_ua(path)
 
@@ -157,7 +158,7 @@ def test_track_breakdown_instance_in_two_groups_fails():
 
 @pytest.mark.parametrize("total", ["7.6356e-06", "3.8180e-06", "-3.8178e-06"])
 def test_track_breakdown_sum_off_the_total_fails(tmp_path, total):
-    path = edited_report(tmp_path, "3.8178e-06 100.0%", f"{total} 100.0%")
+    path = edited_copy(TRACK_REPORT, tmp_path, "3.8178e-06 100.0%", f"{total} 100.0%")
     with pytest.raises(read_reports.ReportError, match="sum to"):
         read_reports.grouped_current_ua(path)
 
@@ -174,14 +175,6 @@ def test_reader_fails_without_a_report(tmp_path):
 
 # analog-facing pins
 ORDERED_DEF = CASES / "flow_pins_ordered.def"
-
-
-def edited_def(folder, old, new):
-    text = ORDERED_DEF.read_text()
-    assert old in text
-    path = folder / "pins.def"
-    path.write_text(text.replace(old, new, 1))
-    return path
 
 
 def test_analog_pins_follow_the_ports():
@@ -221,32 +214,32 @@ def test_other_pitch_fails(pitch_um):
 
 
 def test_pin_on_another_layer_fails(tmp_path):
-    path = edited_def(tmp_path, "+ NET cmp_en + DIRECTION OUTPUT + USE SIGNAL\n      + PORT\n        + LAYER met2",
+    path = edited_copy(ORDERED_DEF, tmp_path, "+ NET cmp_en + DIRECTION OUTPUT + USE SIGNAL\n      + PORT\n        + LAYER met2",
                       "+ NET cmp_en + DIRECTION OUTPUT + USE SIGNAL\n      + PORT\n        + LAYER met3")
     with pytest.raises(pin_order.PinError, match="cmp_en is on met3"):
         pin_order.top_edge_order(path, pin_order.analog_pins())
 
 
 def test_pin_off_the_top_edge_fails(tmp_path):
-    path = edited_def(tmp_path, "+ PLACED ( 10230 50362 ) N", "+ PLACED ( 10230 50000 ) N")
+    path = edited_copy(ORDERED_DEF, tmp_path, "+ PLACED ( 10230 50362 ) N", "+ PLACED ( 10230 50000 ) N")
     with pytest.raises(pin_order.PinError, match="clk is on met2"):
         pin_order.top_edge_order(path, pin_order.analog_pins())
 
 
 def test_host_pin_on_the_top_edge_fails(tmp_path):
-    path = edited_def(tmp_path, "+ PLACED ( 14830 242 ) N", "+ PLACED ( 30000 50362 ) N")
+    path = edited_copy(ORDERED_DEF, tmp_path, "+ PLACED ( 14830 242 ) N", "+ PLACED ( 30000 50362 ) N")
     with pytest.raises(pin_order.PinError, match="done is on the top edge"):
         pin_order.top_edge_order(path, pin_order.analog_pins())
 
 
 def test_missing_pin_fails(tmp_path):
-    path = edited_def(tmp_path, "- sense_pd + NET sense_pd", "- sense_pd_b + NET sense_pd_b")
+    path = edited_copy(ORDERED_DEF, tmp_path, "- sense_pd + NET sense_pd", "- sense_pd_b + NET sense_pd_b")
     with pytest.raises(pin_order.PinError, match=r"no pin sense_pd\b"):
         pin_order.top_edge_order(path, pin_order.analog_pins())
 
 
 def test_unplaced_pin_fails(tmp_path):
-    path = edited_def(tmp_path, "\n        + PLACED ( 10690 50362 ) N ;", " ;")
+    path = edited_copy(ORDERED_DEF, tmp_path, "\n        + PLACED ( 10690 50362 ) N ;", " ;")
     with pytest.raises(pin_order.PinError, match="cmp is not placed"):
         pin_order.top_edge_order(path, pin_order.analog_pins())
 
@@ -261,7 +254,7 @@ def test_unplaced_pin_fails(tmp_path):
 ])
 def test_garbled_def_fails(tmp_path, old, new):
     with pytest.raises(pin_order.PinError):
-        pin_order.top_edge_order(edited_def(tmp_path, old, new), pin_order.analog_pins())
+        pin_order.top_edge_order(edited_copy(ORDERED_DEF, tmp_path, old, new), pin_order.analog_pins())
 
 
 def test_missing_def_fails(tmp_path):
