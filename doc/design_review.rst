@@ -206,8 +206,8 @@ Review of the layout, model, logic-bench and flow sections of the plan
      - The model fault is judged on a figure of the model: a main device of 24 fingers in
        rawl_preplica makes the model raise ALARM at 216 ohm at ss_cold.
      - model bench, project row model_range_216_264 at every corner, with the fault
-       ``tests/faults/preplica_main24.patch`` (24 of 28 fingers, since the main device is now 28)
-       as a ``[[fault]]`` of ``signoff/rawl.toml``
+       ``tests/faults/preplica_main33.patch`` (33 of 41 unit legs since the replicas were redrawn
+       on the unit leg; 24 of 28 fingers before) as a ``[[fault]]`` of ``signoff/rawl.toml``
    * - 12
      - serious
      - An input pair row A B B A A B B A gives one side three drain strips, two at the row's
@@ -265,8 +265,8 @@ numbers and are listed here with the layout that answers them.
        same tree). The model fault is now the
        main device's four-finger part left out, 24 of 28 fingers.
      - model bench, project row model_saturated_codes at every corner (``signoff/rawl.toml``) and
-       at ff_hot_1v98 (``signoff/crossing.toml``, with model_range_216_264);
-       ``tests/faults/preplica_main24.patch``
+       at ff_hot_1v98 (``signoff/crossing.toml``, with model_range_216_264); the model fault,
+       now ``tests/faults/preplica_main33.patch``
    * - 2
      - minor
      - Three rows of ``signoff/pending`` recorded statements of the plan that the built design
@@ -483,3 +483,84 @@ tapped on C's source spine rather than at the VSS pin, as its OVDD is tapped on 
 sources of A and B, so that C's feed drop moves vref by the same fraction as npd. No replica
 supply feed is then left outside the ladder's taps, and only the three output straps are
 resistor devices.
+
+Review of the unit leg and driver slice
+---------------------------------------
+
+Findings 32 to 37 of the RAWL plan review concern the unit leg, with its series poly, and the
+driver slice built on it. Findings 32 and 35 belong to the unit leg and are answered below.
+Findings 33, 34, 36 and 37 belong to the driver slice, rawl_driver, which is not built yet, and
+are listed with the run or row that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 10 34 30 22
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 32
+     - serious
+     - A unit leg too weak for six bits: with the leg's resistance R_s at the strongest corner
+       and its spread S, the main device alone 5% above 264 ohm and code 63 3% below 216 ohm
+       both hold only if R_s is at most 13.2 kohm/(S - 0.756). An nfet leg of 0.5 um with 8 um of
+       poly fails it, leaving code 63 above 216 ohm at ss_hot.
+     - Each leg sized from that condition on the kit's res_high_po_0p35: the pull-up leg is
+       11.85 kohm at ff_cold with S = 1.80 (limit 12.6 kohm), the pull-down leg, a 0.6 um nfet
+       finger with 6.5 um of poly, 10.69 kohm with S = 1.84 (limit 12.2 kohm). Main devices of
+       41 and 37 legs put the main device alone at 289.0 ohm at ff_cold and 289.2 ohm at ff,
+       85 C, 1.98 V, and code 63 at 205.3 ohm (ss_cold) and 196.4 ohm (ss_hot).
+     - rows replica_range_main and replica_range_full at every corner (``signoff/rawl.toml``)
+       and at the crossing (``signoff/crossing.toml``), the preplica and nreplica range rows of
+       ``signoff/core.toml``, model_range_216_264 and model_saturated_codes; ``make unit-leg``
+       (``doc/runs/unit_leg.txt``)
+   * - 35
+     - serious
+     - The goal of the pull-up within 3% read as every term near 0.5% sigma: quantisation is a
+       bound, not a sigma, the offset lies inside the search term and would be counted twice,
+       and 10 samples know a sigma only to about 24%.
+     - The goal is the quantisation bound plus 3 sigma of the random terms. The calibrate deck
+       splits each pull-up error into the driver unit against A at the same code (a) and A
+       against the reference (b), exactly, and a make target runs 30 samples at ff_cold and at
+       the crossing, with the offset as a share of (b) from the offset deck's own samples.
+     - ``make mismatch-terms`` (``doc/runs/mismatch_terms.txt``): sigma_a 0.36% and 0.30%,
+       sigma_b 0.21% and 0.18%, the squares adding to the total's variance within 0.7%, and
+       the goal's figure 2.54% and 2.44% at ff_cold and the crossing
+   * - 33
+     - serious
+     - Termination judged as V/I at 120 ohm within 10% fails at every corner, because DDR3's
+       RTT is the slope between VIL(ac) and VIH(ac).
+     - RTT by DDR3's definition at OVDD/2 +- 0.25 V within 0.9 to 1.6 of 120 ohm, and the open
+       midpoint within 5% of OVDD/2.
+     - not built yet: the driver deck's rows on rawl_driver at every corner
+   * - 34
+     - serious
+     - With rawl_driver as the calibrate deck's driver unit, the model bench, which runs that
+       deck through its own cell list, finds rawl_driver undefined and fails at every corner.
+     - rawl_driver joins the model bench's cell list in ``signoff/rawl.toml`` and
+       ``signoff/crossing.toml``.
+     - not built yet: the model bench in CI with rawl_driver in its cell list
+   * - 36
+     - serious
+     - A driver fault patched into the schematic alone changes nothing, because a listed cell
+       is simulated from its extracted layout.
+     - The fault patches ``spice/rawl_driver.spice`` and ``layout/rawl_driver.py`` alike and
+       rebuilds the layout, as the replica faults do.
+     - not built yet: the driver fault, caught by the driver sweep's monotonic row
+   * - 37
+     - minor
+     - Off-mode leakage of a larger array at the fast, hot, high-supply crossing, and the CI
+       time of a poly device a finger and two driver slices in three decks, were not worked to
+       a number.
+     - Off-mode leakage judged at the crossing too; a CI budget of 40 minutes.
+     - not built yet for the slice. With the unit leg alone the macro draws 0.93 uA before
+       START at that crossing (row idle_current_before_start, limit 1 uA), against 0.86 uA
+       with the bare fingers
+
+The replicas were redrawn on one unit-leg primitive, ``leg`` in ``layout/primitives.py``, which
+the driver slice is to share. The pull-up leg's poly takes 40% of the leg at OVDD/2 at tt and
+the pull-down leg's 53%, above the plan's 30%, because with the kit's res_high_po_0p35 a
+pull-down leg with 30% of poly reached 1.41 times its OVDD/2 resistance at 0.8 OVDD at ss_hot,
+outside DDR3's table (``doc/failures.rst``, Replicas).

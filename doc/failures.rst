@@ -48,6 +48,24 @@ No step left at fast, hot and high supply
    (``signoff sim`` of the replica and model benches on the netlists of 29a68e6, replicas still
    schematic).
 
+Unit leg's poly too short for the pull-down at 0.8 OVDD
+   The unit leg was first sized with its poly near 30% of the leg's resistance at OVDD/2 at tt.
+   The pfet leg held its resistance at 0.2 OVDD to 1.37 times its OVDD/2 value at ss_cold, but
+   the nfet leg (W = 0.6 um, L = 0.7 um, 3 um of res_high_po_0p35, 34% at tt) reached 1.41 at
+   0.8 OVDD at ss_hot, and 1.47 with 1.5 um, against DDR3's 1.4 (one-leg deck, ``signoff sim``
+   at the five corners). The nfet leaves saturation late as its drain rises, and the kit's
+   res_high_po_0p35 in the models that the sign-off loads is about 1 kohm a micron with
+   0.72 kohm in its head, so little length already takes a large share. The nfet leg now has
+   6.5 um of poly (53% at tt, 1.24 at ss_hot) and the pfet leg 5 um (40% at tt, 1.35 at ss_cold),
+   with main devices of 37 and 41 legs for the range and a step of 2.2% at most.
+
+Half pair's body on its middle node
+   LVS of both redrawn replicas failed on the half finger: the pair was two unit-leg
+   subcircuits in series, so in one of them the leg's supply port, which is also the finger's
+   body and the poly's substrate terminal, landed on the pair's middle node, while the drawn well
+   and substrate are OVDD and VSS. That leg is now written out in the half subcircuit, finger and
+   poly, with its body on the cell's own supply.
+
 Replica bench lost its results between operating points
    Vectors made after an ``op`` belong to that run's plot and vanish at the next ``op``. The
    deck keeps its results in the constants plot and copies them to variables before printing.
@@ -189,6 +207,11 @@ Pull-down strap at its limit
    resistance and 0.50 ohm at its highest. The bands are 3.8 um, for 0.37 and 0.38 ohm
    (0.46 and 0.47 ohm at the highest sheet).
 
+Poly implant too near the next row's tap
+   KLayout found two psdm.1 errors in the redrawn nfet array: the p+ implant over each row's
+   poly segments ended 0.225 um from the p+ of the next row's substrate-tap strip, against
+   0.38 um. The polys' psdm now runs on into the tap's.
+
 Replica plot on a mixed configuration
    ``make plots`` stopped because the replica runs of ``signoff/rawl.toml`` are marked
    configured once every cell has a layout, which the plot cannot name as schematic or extracted.
@@ -290,6 +313,13 @@ Driver figures printed without a calibration
    which reset was never released printed the reset code's errors as if calibrated. The driver
    figures are now printed only when DONE is high at the read (``tests/test_decks.py``).
 
+Recorded runs read a shortened summary
+   ``make zq-route`` recorded "code_pu is missing from a run" and ``make zq-open`` would have
+   refused its own run: both read figures from the one-line summary that ``signoff sim`` prints,
+   and with the driver resistance figures added to the calibrate bench that line ends in "and 7
+   more" before the codes. Both targets now read each figure from the run folder's logs, where
+   the deck and its post script print every figure on a line of its own.
+
 Model
 -----
 
@@ -325,13 +355,28 @@ Tie cells toggled in the power report
    gate's enable at 0.
 
 Idle current with TRACK high over the plan's estimate
-   With the tracking mode the routed state machine drew 7.16 uA with TRACK high between short
-   calibrations against the plan's estimate of under 4 uA (``make flow`` at commit 91865fe). The
-   estimate counted the interval counter alone; the SHORT_START and UPD_ACK synchronisers, the
-   grant record and the tracking clock's buffers take most of the rest, and they must run while a
-   SHORT_START pulse or a grant can arrive. The counter's 15 upper bits are on their own gate,
-   opened by the low bits' carry; nothing further was found to gate, so the figure stands and the
-   datasheet gives it.
+   With TRACK high between short calibrations the routed state machine drew 7.17 uA against the
+   plan's estimate of under 4 uA (``make flow`` at commit 3889e8a, State machine in the
+   datasheet). The estimate counted the interval counter alone, which takes 1.33 uA (0.90 uA in
+   its four low bits and 0.43 uA in the gated upper bits with their clock buffers). It left out
+   the 3.42 uA that flows with TRACK low too (the reset, START and TRACK synchronisers, the clock
+   root ahead of the gates and the three closed gates), and four loads that TRACK adds: the
+   SHORT_START and UPD_ACK synchronisers 1.11 uA, the tracking clock's buffers 0.90 uA, the grant
+   record 0.22 uA and the opened gates 0.18 uA. Each flip-flop takes about 0.22 uA from its clock
+   pin alone at 10 MHz. The synchronisers and the grant record must run while a SHORT_START pulse
+   or a grant can arrive, so the figure stands and the datasheet gives its breakdown.
+
+Hold slack short of its margin at the fast corner
+   Once the analog-facing pins were constrained, the worst hold slack at ff_n40C_1v95 with the
+   5% derate came to 0.264 ns against the 0.3 ns kept for OVDD at 1.98 V (``make flow`` at commit
+   071d28e). Hold was repaired after clock tree synthesis and after global routing, both times on
+   estimated parasitics and aiming at exactly 0.3 ns. The first repair stopped at 0.305 ns and
+   the second found 0.314 ns and added nothing. On the routed block's parasitics the path from
+   ack_sync on the tracking branch to wake_count[1] on the sequence branch fell from 0.379 ns to
+   0.264 ns, because its launch clock and data came out 0.08 ns faster each and its capture clock
+   only 0.05 ns faster. The repair now aims at 0.35 ns (HOLD_SLACK_MARGIN in ``flow/config.mk``)
+   and inserts 54 hold buffers instead of 33, and the routed block ends at 0.346 ns (``make flow``
+   at commit 3889e8a). A margin of 0.4 ns gave 0.395 ns but took 97 buffers, so it was not kept.
 
 Continuous integration
 ----------------------

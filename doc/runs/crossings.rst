@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Written by ``make crossings`` on 2026-12-23 from commit 8654813: ``signoff sim bench/crossings.toml BENCH --corner CORNERS --samples 0`` for the replica, offset and calibrate benches at the corners of ``bench/crossings.toml``, with the drawn cells extracted where ``signoff/rawl.toml`` gives them a layout. Each block below is the command's whole output and its exit status.
+Written by ``make crossings`` on 2026-12-23 from commit 3889e8a: ``signoff sim bench/crossings.toml BENCH --corner CORNERS --samples 0`` for the replica, offset and calibrate benches at the corners of ``bench/crossings.toml``, with the drawn cells extracted where ``signoff/rawl.toml`` gives them a layout. Each block below is the command's whole output and its exit status.
 
 replica
 -------
@@ -10,18 +10,18 @@ Exit status 0.
 
 ::
 
-   replica ss_cold_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.8935, bracket_p_code=24, step_n_pct=2.4404, bracket_n_code=12, step_max_pct=2.4404, r_main_ohm=352.18, r_full_ohm=140.23, r_main_p_ohm=455.76, r_main_n_ohm=352.18, r_full_p_ohm=140.23, r_full_n_ohm=108.36, half_unit_p_ratio=0.49479, half_unit_n_ratio=0.53574
-   replica ff_hot_1v62: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.3653, bracket_p_code=13, step_n_pct=1.7274, bracket_n_code=29, step_max_pct=2.3653, r_main_ohm=357.39, r_full_ohm=153.34, r_main_p_ohm=357.39, r_main_n_ohm=498.35, r_full_p_ohm=109.97, r_full_n_ohm=153.34, half_unit_p_ratio=0.48845, half_unit_n_ratio=0.51817
-   replica ff_hot_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=3.0219, bracket_p_code=4, step_n_pct=2.2301, bracket_n_code=16, step_max_pct=3.0219, r_main_ohm=282.09, r_full_ohm=119.23, r_main_p_ohm=282.09, r_main_n_ohm=387.51, r_full_p_ohm=86.799, r_full_n_ohm=119.23, half_unit_p_ratio=0.50434, half_unit_n_ratio=0.52771
-   replica ss_hot_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.6159, bracket_p_code=33, step_n_pct=1.2919, bracket_n_code=48, step_max_pct=1.6159, r_main_ohm=532.08, r_full_ohm=202.06, r_main_p_ohm=532.08, r_main_n_ohm=656.71, r_full_p_ohm=163.72, r_full_n_ohm=202.06, half_unit_p_ratio=0.48253, half_unit_n_ratio=0.5115
-   replica ss_cold_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.2661, bracket_p_code=50, step_n_pct=1.773, bracket_n_code=27, step_max_pct=1.773, r_main_ohm=476.86, r_full_ohm=208.22, r_main_p_ohm=676.71, r_main_n_ohm=476.86, r_full_p_ohm=208.22, r_full_n_ohm=146.73, half_unit_p_ratio=0.46901, half_unit_n_ratio=0.51926
-   replica ff_cold_rc_high: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.8657, bracket_p_code=6, step_n_pct=3.0146, bracket_n_code=4, step_max_pct=3.0146, r_main_ohm=282.22, r_full_ohm=92.564, r_main_p_ohm=300.83, r_main_n_ohm=282.22, r_full_p_ohm=92.564, r_full_n_ohm=86.838, half_unit_p_ratio=0.49954, half_unit_n_ratio=0.55258
-   replica sf: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.755, bracket_p_code=28, step_n_pct=2.2162, bracket_n_code=16, step_max_pct=2.2162, r_main_ohm=385.1, r_full_ohm=150.28, r_main_p_ohm=488.41, r_main_n_ohm=385.1, r_full_p_ohm=150.28, r_full_n_ohm=118.49, half_unit_p_ratio=0.48285, half_unit_n_ratio=0.52802
-   replica fs: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.5845, bracket_p_code=10, step_n_pct=1.9365, bracket_n_code=23, step_max_pct=2.5845, r_main_ohm=336.79, r_full_ohm=138.22, r_main_p_ohm=336.79, r_main_n_ohm=449.23, r_full_p_ohm=103.63, r_full_n_ohm=138.22, half_unit_p_ratio=0.49403, half_unit_n_ratio=0.5257
+   replica ss_cold_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.4728, bracket_p_code=26, step_n_pct=1.7827, bracket_n_code=18, step_max_pct=1.7827, r_main_ohm=362.13, r_full_ohm=156.91, r_main_p_ohm=398.01, r_main_n_ohm=362.13, r_full_p_ohm=156.91, r_full_n_ohm=133.99, half_unit_p_ratio=0.44741, half_unit_n_ratio=0.46405
+   replica ff_hot_1v62: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.744, bracket_p_code=15, step_n_pct=1.5694, bracket_n_code=26, step_max_pct=1.744, r_main_ohm=331.13, r_full_ohm=154.06, r_main_p_ohm=331.13, r_main_n_ohm=416.38, r_full_p_ohm=130.55, r_full_n_ohm=154.06, half_unit_p_ratio=0.45393, half_unit_n_ratio=0.45629
+   replica ff_hot_1v98: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=2.0601, bracket_p_code=7, step_n_pct=1.7896, bracket_n_code=18, step_max_pct=2.0601, r_main_ohm=289.18, r_full_ohm=134.53, r_main_p_ohm=289.18, r_main_n_ohm=363.6, r_full_p_ohm=114.01, r_full_n_ohm=134.53, half_unit_p_ratio=0.47109, half_unit_n_ratio=0.46872
+   replica ss_hot_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.3691, bracket_p_code=31, step_n_pct=1.3117, bracket_n_code=38, step_max_pct=1.3691, r_main_ohm=426.41, r_full_ohm=181.61, r_main_p_ohm=426.41, r_main_n_ohm=490.84, r_full_p_ohm=168.11, r_full_n_ohm=181.61, half_unit_p_ratio=0.44359, half_unit_n_ratio=0.45635
+   replica ss_cold_rc_low: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.1628, bracket_p_code=44, step_n_pct=1.7138, bracket_n_code=20, step_max_pct=1.7138, r_main_ohm=373.22, r_full_ohm=198.09, r_main_p_ohm=502.46, r_main_n_ohm=373.22, r_full_p_ohm=198.09, r_full_n_ohm=138.09, half_unit_p_ratio=0.41862, half_unit_n_ratio=0.44465
+   replica ff_cold_rc_high: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.8348, bracket_p_code=13, step_n_pct=1.8769, bracket_n_code=15, step_max_pct=1.8769, r_main_ohm=324.41, r_full_ohm=127.89, r_main_p_ohm=324.41, r_main_n_ohm=341.56, r_full_p_ohm=127.89, r_full_n_ohm=126.38, half_unit_p_ratio=0.46159, half_unit_n_ratio=0.47021
+   replica sf: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.4226, bracket_p_code=28, step_n_pct=1.7587, bracket_n_code=19, step_max_pct=1.7587, r_main_ohm=370.13, r_full_ohm=160.56, r_main_p_ohm=407.26, r_main_n_ohm=370.13, r_full_p_ohm=160.56, r_full_n_ohm=136.95, half_unit_p_ratio=0.43484, half_unit_n_ratio=0.46227
+   replica fs: nonmonotonic_steps=0, nonmonotonic_p_steps=0, nonmonotonic_n_steps=0, step_p_pct=1.7945, bracket_p_code=14, step_n_pct=1.6353, bracket_n_code=23, step_max_pct=1.7945, r_main_ohm=328.89, r_full_ohm=145.81, r_main_p_ohm=328.89, r_main_n_ohm=394.08, r_full_p_ohm=129.66, r_full_n_ohm=145.81, half_unit_p_ratio=0.45798, half_unit_n_ratio=0.45494
    row replica_monotonic, met: 0 steps (at most 0) at ss_cold_1v98; 8 values from 0 to 0
-   row replica_step, met: 3.02187 % (at most 5) at ff_hot_1v98; 8 values from 1.6159 to 3.0219
-   row replica_range_main, met: 282.087 ohm (at least 264) at ff_hot_1v98; 8 values from 282.09 to 532.08
-   row replica_range_full, met: 208.219 ohm (at most 216) at ss_cold_rc_low; 8 values from 92.564 to 208.22
+   row replica_step, met: 2.06014 % (at most 5) at ff_hot_1v98; 8 values from 1.3691 to 2.0601
+   row replica_range_main, met: 289.183 ohm (at least 264) at ff_hot_1v98; 8 values from 289.18 to 426.41
+   row replica_range_full, met: 198.086 ohm (at most 216) at ss_cold_rc_low; 8 values from 127.89 to 198.09
    Not a sign-off. Configured netlists; runs in build/crossings/replica/spec
 
 offset
@@ -49,23 +49,30 @@ Exit status 0.
 
 ::
 
-   calibrate ss_cold_1v98: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.5335e-10..-9.3969e-10, idd_prestart_ua=0.00094646, idd_run=-0.0032991, idd_rest=-5.2372e-09, idd_avg_ma=3.2991, idd_idle_ua=0.0052372, done_level=1.98, i_pu=0.0041501, i_pd=-0.00417, r_pu_ohm=238.55, r_pd_ohm=237.41, pu_error_pct=-0.6037, pd_error_pct=-1.0783, calibrated=1, code_pu=25, code_pd=13, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003463, residue_pd_mv=0.0003248
-   calibrate ff_hot_1v62: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.3325e-07..-4.9286e-07, idd_prestart_ua=0.51306, idd_run=-0.0026704, idd_rest=-6.0985e-07, idd_avg_ma=2.6704, idd_idle_ua=0.60986, done_level=1.62, i_pu=0.0033581, i_pd=-0.0033389, r_pu_ohm=241.21, r_pd_ohm=242.6, pu_error_pct=0.50212, pd_error_pct=1.082, calibrated=1, code_pu=13, code_pd=29, cycles_to_done=37, alarm=0, residue_pu_mv=0.03085, residue_pd_mv=0.0008811
-   calibrate ff_hot_1v98: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.0155e-07..-8.1244e-07, idd_prestart_ua=0.85701, idd_run=-0.0034891, idd_rest=-9.7274e-07, idd_avg_ma=3.4891, idd_idle_ua=0.97274, done_level=1.98, i_pu=0.0040741, i_pd=-0.0040627, r_pu_ohm=243, r_pd_ohm=243.68, pu_error_pct=1.2492, pd_error_pct=1.5323, calibrated=1, code_pu=4, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.01839, residue_pd_mv=0.000644
-   calibrate ss_hot_rc_low: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-2.5324e-08..-2.3587e-08, idd_prestart_ua=0.024427, idd_run=-0.002733, idd_rest=-3.4012e-08, idd_avg_ma=2.733, idd_idle_ua=0.034012, done_level=1.62, i_pu=0.0033971, i_pd=-0.0034144, r_pu_ohm=238.44, r_pd_ohm=237.23, pu_error_pct=-0.65038, pd_error_pct=-1.155, calibrated=1, code_pu=34, code_pd=49, cycles_to_done=37, alarm=0, residue_pu_mv=0.0009583, residue_pd_mv=0.0003765
-   calibrate ss_cold_rc_low: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.8299e-10..-4.7685e-10, idd_prestart_ua=0.00047902, idd_run=-0.0026294, idd_rest=-5.2527e-09, idd_avg_ma=2.6294, idd_idle_ua=0.0052527, done_level=1.62, i_pu=0.0033544, i_pd=-0.0033681, r_pu_ohm=241.47, r_pd_ohm=240.49, pu_error_pct=0.61277, pd_error_pct=0.20596, calibrated=1, code_pu=50, code_pd=27, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003539, residue_pd_mv=0.0003354
-   calibrate ff_cold_rc_high: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.7415e-09..-3.8266e-09, idd_prestart_ua=0.0046661, idd_run=-0.003478, idd_rest=-8.1237e-09, idd_avg_ma=3.478, idd_idle_ua=0.0081237, done_level=1.98, i_pu=0.0041723, i_pd=-0.0042035, r_pu_ohm=237.28, r_pd_ohm=235.52, pu_error_pct=-1.1337, pd_error_pct=-1.8675, calibrated=1, code_pu=7, code_pd=5, cycles_to_done=37, alarm=0, residue_pu_mv=0.000331, residue_pd_mv=0.0003177
-   calibrate sf: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-1.8257e-09..-1.1033e-09, idd_prestart_ua=0.0013981, idd_run=-0.0029825, idd_rest=-5.5452e-09, idd_avg_ma=2.9825, idd_idle_ua=0.0055452, done_level=1.8, i_pu=0.0037172, i_pd=-0.0037166, r_pu_ohm=242.12, r_pd_ohm=242.16, pu_error_pct=0.88266, pd_error_pct=0.8987, calibrated=1, code_pu=28, code_pd=16, cycles_to_done=37, alarm=0, residue_pu_mv=0.0003522, residue_pd_mv=0.0003599
-   calibrate fs: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-4.924e-08..-4.7409e-08, idd_prestart_ua=0.048252, idd_run=-0.0030543, idd_rest=-6.1799e-08, idd_avg_ma=3.0543, idd_idle_ua=0.061799, done_level=1.8, i_pu=0.0037693, i_pd=-0.0037583, r_pu_ohm=238.77, r_pd_ohm=239.47, pu_error_pct=-0.51179, pd_error_pct=-0.22015, calibrated=1, code_pu=11, code_pd=24, cycles_to_done=37, alarm=0, residue_pu_mv=0.005831, residue_pd_mv=0.0003059
-   row pull_up_error, met: 1.24918 % (at least -7, at most 7) at ff_hot_1v98; 8 values from -1.1337 to 1.2492
-   row pull_down_error, met: -1.86754 % (at least -14, at most 14) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
+   calibrate ss_cold_1v98: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-1.0831e-09..-1.0589e-09, idd_prestart_ua=0.0010696, idd_run=-0.0032823, idd_rest=-6.4793e-09, idd_avg_ma=3.2823, idd_idle_ua=0.0064793, done_level=1.98, i_pu=0.0040919, i_pd=-0.0040981, r_pu_ohm=241.94, r_pd_ohm=241.57, pu_error_pct=0.80899, pd_error_pct=0.65623, i_hold_pu=0.0018443..0.0053679, v_hold_pu=0.396..1.584, i_hold_pd=-0.0059353..-0.001738, v_hold_pd=0.396..1.584, ron_pu_20=1.2295, ron_pd_20=0.94936, ron_pu_50=1.0081, ron_pd_50=1.0066, ron_pu_80=0.89465, ron_pd_80=1.112, mm_pupd_pct=0.15276, calibrated=1, code_pu=26 and 7 more
+   calibrate ff_hot_1v62: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.8143e-07..-5.4107e-07, idd_prestart_ua=0.56125, idd_run=-0.0026893, idd_rest=-6.5101e-07, idd_avg_ma=2.6893, idd_idle_ua=0.65101, done_level=1.62, i_pu=0.0033681, i_pd=-0.0033889, r_pu_ohm=240.49, r_pd_ohm=239.01, pu_error_pct=0.20376, pd_error_pct=-0.41081, i_hold_pu=0.0014862..0.0046628, v_hold_pu=0.324..1.296, i_hold_pd=-0.0044854..-0.0015103, v_hold_pd=0.324..1.296, ron_pu_20=1.1581, ron_pd_20=0.89388, ron_pu_50=1.002, ron_pd_50=0.99589, ron_pu_80=0.90834, ron_pd_80=1.2039, mm_pupd_pct=0.61457, calibrated=1, code_pu=15 and 7 more
+   calibrate ff_hot_1v98: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-9.7684e-07..-8.877e-07, idd_prestart_ua=0.93227, idd_run=-0.0034215, idd_rest=-1.0396e-06, idd_avg_ma=3.4215, idd_idle_ua=1.0396, done_level=1.98, i_pu=0.0041307, i_pd=-0.0041555, r_pu_ohm=239.67, r_pd_ohm=238.24, pu_error_pct=-0.13862, pd_error_pct=-0.73363, i_hold_pu=0.0017703..0.0059872, v_hold_pu=0.396..1.584, i_hold_pd=-0.0058874..-0.0017941, v_hold_pd=0.396..1.584, ron_pu_20=1.1024, ron_pd_20=0.91966, ron_pu_50=0.99861, ron_pd_50=0.99266, ron_pu_80=0.93204, ron_pd_80=1.121, mm_pupd_pct=0.59501, calibrated=1, code_pu=8 and 7 more
+   calibrate ss_hot_rc_low: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-2.8157e-08..-2.6201e-08, idd_prestart_ua=0.027162, idd_run=-0.0026486, idd_rest=-3.7154e-08, idd_avg_ma=2.6486, idd_idle_ua=0.037154, done_level=1.62, i_pu=0.0033564, i_pd=-0.0033654, r_pu_ohm=241.33, r_pd_ohm=240.68, pu_error_pct=0.55503, pd_error_pct=0.28448, i_hold_pu=0.001585..0.0042105, v_hold_pu=0.324..1.296, i_hold_pd=-0.0041001..-0.0015771, v_hold_pd=0.324..1.296, ron_pu_20=1.2825, ron_pd_20=0.856, ron_pu_50=1.0055, ron_pd_50=1.0028, ron_pu_80=0.85173, ron_pd_80=1.317, mm_pupd_pct=0.27055, calibrated=1, code_pu=31 and 7 more
+   calibrate ss_cold_rc_low: t_start=5.205e-07, t_done=4.1518e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.2403e-10..-5.167e-10, idd_prestart_ua=0.00052017, idd_run=-0.0026864, idd_rest=-5.9993e-09, idd_avg_ma=2.6864, idd_idle_ua=0.0059993, done_level=1.62, i_pu=0.0033585, i_pd=-0.0033695, r_pu_ohm=241.18, r_pd_ohm=240.39, pu_error_pct=0.49009, pd_error_pct=0.16231, i_hold_pu=0.0017525..0.0039484, v_hold_pu=0.324..1.296, i_hold_pd=-0.0040935..-0.0015475, v_hold_pd=0.324..1.296, ron_pu_20=1.3677, ron_pd_20=0.87235, ron_pu_50=1.0049, ron_pd_50=1.0016, ron_pu_80=0.77032, ron_pd_80=1.3192, mm_pupd_pct=0.32779, calibrated=1, code_pu=44 and 7 more
+   calibrate ff_cold_rc_high: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.755e-09..-4.0863e-09, idd_prestart_ua=0.004899, idd_run=-0.0033022, idd_rest=-9.7369e-09, idd_avg_ma=3.3022, idd_idle_ua=0.0097369, done_level=1.98, i_pu=0.004128, i_pd=-0.0041103, r_pu_ohm=239.82, r_pd_ohm=240.86, pu_error_pct=-0.073667, pd_error_pct=0.35669, i_hold_pu=0.0017556..0.0060126, v_hold_pu=0.396..1.584, i_hold_pd=-0.0062432..-0.001703, v_hold_pd=0.396..1.584, ron_pu_20=1.0977, ron_pd_20=0.9689, ron_pu_50=0.99926, ron_pd_50=1.0036, ron_pu_80=0.93985, ron_pd_80=1.0572, mm_pupd_pct=-0.43035, calibrated=1, code_pu=14 and 7 more
+   calibrate sf: t_start=5.205e-07, t_done=4.1516e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-1.9463e-09..-1.1763e-09, idd_prestart_ua=0.0015054, idd_run=-0.0029782, idd_rest=-5.9683e-09, idd_avg_ma=2.9782, idd_idle_ua=0.0059683, done_level=1.8, i_pu=0.0037425, i_pd=-0.0037106, r_pu_ohm=240.48, r_pd_ohm=242.55, pu_error_pct=0.20067, pd_error_pct=1.0608, i_hold_pu=0.0017317..0.004776, v_hold_pu=0.36..1.44, i_hold_pd=-0.0052695..-0.0015935, v_hold_pd=0.36..1.44, ron_pu_20=1.2563, ron_pd_20=0.9413, ron_pu_50=1.002, ron_pd_50=1.0106, ron_pu_80=0.86621, ron_pd_80=1.1386, mm_pupd_pct=-0.86009, calibrated=1, code_pu=28 and 7 more
+   calibrate fs: t_start=5.205e-07, t_done=4.1517e-06, t_released=1.505e-07, t_first_fall=2.005e-07, idd_point=-5.4126e-08..-5.2413e-08, idd_prestart_ua=0.053226, idd_run=-0.0030177, idd_rest=-6.7762e-08, idd_avg_ma=3.0177, idd_idle_ua=0.067763, done_level=1.8, i_pu=0.0037682, i_pd=-0.0037933, r_pu_ohm=238.84, r_pd_ohm=237.26, pu_error_pct=-0.48312, pd_error_pct=-1.1411, i_hold_pu=0.0016361..0.0053251, v_hold_pu=0.36..1.44, i_hold_pd=-0.0051438..-0.0016585, v_hold_pd=0.36..1.44, ron_pu_20=1.1267, ron_pd_20=0.90444, ron_pu_50=0.99517, ron_pd_50=0.98859, ron_pu_80=0.91681, ron_pd_80=1.1664, mm_pupd_pct=0.65795, calibrated=1, code_pu=15 and 7 more
+   row pull_up_error, met: 0.808989 % (at least -7, at most 7) at ss_cold_1v98; 8 values from -0.48312 to 0.80899
+   row pull_down_error, met: -1.14107 % (at least -14, at most 14) at fs; 8 values from -1.1411 to 1.0608
    row cycles_to_done, met: 37 cycles (at most 48) at ss_cold_1v98; 8 values from 37 to 37
-   row supply_current, met: 3.48911 mA (at most 8) at ff_hot_1v98; 8 values from 2.6294 to 3.4891
+   row supply_current, met: 3.42152 mA (at most 8) at ff_hot_1v98; 8 values from 2.6486 to 3.4215
    row calibration_typical, met: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
    row calibration_corners, met: 1 (at least 1) at ss_cold_1v98; 8 values from 1 to 1
-   row pull_up_error_stretch, met: 1.24918 % (at least -5, at most 5) at ff_hot_1v98; 8 values from -1.1337 to 1.2492
-   row pull_down_error_stretch, met: -1.86754 % (at least -10, at most 10) at ff_cold_rc_high; 8 values from -1.8675 to 1.5323
-   row sense_residue_pull_up, met: 0.03085 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.000331 to 0.03085
-   row sense_residue_pull_down, met: 0.0008811 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0003059 to 0.0008811
-   row idle_current_before_start, met: 0.85701 uA (at most 1) at ff_hot_1v98; 8 values from 0.00047902 to 0.85701
+   row pull_up_error_stretch, met: 0.808989 % (at least -5, at most 5) at ss_cold_1v98; 8 values from -0.48312 to 0.80899
+   row pull_down_error_stretch, met: -1.14107 % (at least -10, at most 10) at fs; 8 values from -1.1411 to 1.0608
+   row sense_residue_pull_up, met: 0.03072 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0001149 to 0.03072
+   row sense_residue_pull_down, met: 0.0005722 mV (at most 0.1) at ff_hot_1v62; 8 values from 0.0001329 to 0.0005722
+   row idle_current_before_start, met: 0.932275 uA (at most 1) at ff_hot_1v98; 8 values from 0.00052017 to 0.93227
+   row ron_pull_up_20, met: 1.36765 (at least 0.9, at most 1.4) at ss_cold_rc_low; 8 values from 1.0977 to 1.3677
+   row ron_pull_up_50, met: 1.00809 (at least 0.9, at most 1.1) at ss_cold_1v98; 8 values from 0.99517 to 1.0081
+   row ron_pull_up_80, met: 0.939847 (at least 0.6, at most 1.1) at ff_cold_rc_high; 8 values from 0.77032 to 0.93985
+   row ron_pull_down_20, met: 0.968901 (at least 0.6, at most 1.1) at ff_cold_rc_high; 8 values from 0.856 to 0.9689
+   row ron_pull_down_50, met: 0.988589 (at least 0.9, at most 1.1) at fs; 8 values from 0.98859 to 1.0106
+   row ron_pull_down_80, met: 1.31915 (at least 0.9, at most 1.4) at ss_cold_rc_low; 8 values from 1.0572 to 1.3192
+   row mm_pupd, met: -0.860092 % (at least -10, at most 10) at sf; 8 values from -0.86009 to 0.65795
    Not a sign-off. Configured netlists; runs in build/crossings/calibrate/spec

@@ -8,8 +8,10 @@ A PMOS replica (A) is searched against the resistor, MSB first and two clock cyc
 ZQ compared to OVDD/2 from a poly ladder. A copy of the pull-up (B), set to the code just found,
 then pulls against the NMOS replica (C), and the same search sets the pull-down code. Only one
 480 ohm path conducts at a time. Each replica is an always-on main device, six binary legs of
-equal fingers and a half-unit finger that is off during the search and on in the copy and the
-drivers, which centres the quantisation error. Both codes change together on one clock edge when
+equal unit legs and a half unit that is off during the search and on in the copy and the
+drivers, which centres the quantisation error. A unit leg is a transistor finger with its own
+poly resistor on its drain side, so that the driver's resistance against output voltage stays
+inside DDR3's output-driver table. Both codes change together on one clock edge when
 DONE rises, and only when both searches ended in range. Between full calibrations, short
 calibrations in windows that the memory controller grants keep the codes tracking temperature
 and supply, one step at a time.
@@ -37,71 +39,77 @@ and supply, one step at a time.
 
 ## Results
 
-Figures from `signoff run signoff/rawl.toml --only spec` at commit 8654813 and `signoff run` of
-`signoff/core.toml` and `signoff/crossing.toml` at commit d5d0df1, which hold the analog circuits
-of this release, and for the tracking mode and the larger state machine from the runs that each
-row names, over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V,
--20 C) and ss_cold (1.62 V, -20 C), with fixed-seed mismatch at tt. All five analog cells are
-drawn and simulated extracted (capacitance only). Those runs joined them by a schematic with
-estimated wire loads. The analog top that joins them, rawl_analog, is now drawn too, and the rows
-marked "top" come from the whole extracted macro, routes included. `doc/datasheet.rst` gives
-every row with its source and the figures at each corner.
+Figures from `signoff sim` runs of each bench of `signoff/rawl.toml`, `signoff/core.toml` and
+`signoff/crossing.toml` at commit b31c2e8, at the corners and samples that `signoff run` judges,
+over the corners tt (1.80 V, 27 C), ss_hot (1.62 V, 85 C), ff_cold (1.98 V, -20 C) and ss_cold
+(1.62 V, -20 C), with fixed-seed mismatch at tt. The comparator, ladder and sense-gate rows come
+from `signoff run signoff/core.toml` at commit d5d0df1, and those cells are unchanged since. All
+five analog cells are drawn and simulated extracted (capacitance only). The rows marked "top"
+come from the whole extracted macro, routes included, and the rows marked "crossing" from
+ff, 85 C, 1.98 V (`signoff/crossing.toml`). `doc/datasheet.rst` gives every row with its source
+and the figures at each corner.
 
 | Figure | Limit | Result | Worst at |
 |---|---|---|---|
-| Pull-up error | within 7% (stretch 5%) | -1.13% to +0.61% | ff_cold |
-| Pull-down error | within 14% (stretch 10%) | -1.87% to +0.21% | ff_cold |
-| Pull-up error, 10 mismatch samples | within 7% | -0.83% to +0.21% | tt |
-| Pull-down error, 10 mismatch samples | within 14% | -2.45% to -0.01% | tt |
+| Pull-up error | within 7% (stretch 5%) | -0.17% to +0.63% | ss_cold |
+| Pull-down error | within 14% (stretch 10%) | +0.18% to +0.56% | tt |
+| Pull-up error, 10 mismatch samples | within 7% | -0.25% to +0.44% | tt |
+| Pull-down error, 10 mismatch samples | within 14% | -1.32% to +0.75% | tt |
+| Driver pull-up over 240 ohm at 0.2, 0.5, 0.8 OVDD, calibrated codes, also at the crossing | 0.9 to 1.4, 0.9 to 1.1, 0.6 to 1.1 | 1.10 to 1.35, 0.998 to 1.006, 0.81 to 0.93 | ss_cold |
+| Driver pull-down over 240 ohm at 0.2, 0.5, 0.8 OVDD, also at the crossing | 0.6 to 1.1, 0.9 to 1.1, 0.9 to 1.4 | 0.89 to 0.95, 0.993 to 1.006, 1.10 to 1.24 | ss_hot |
+| Pull-up against pull-down at 0.5 OVDD (MMpupd), also at the crossing | within 10% | -0.66% to +0.60% | tt |
+| Pull-up error over 30 mismatch samples at ff_cold and at the crossing: half a step plus 3 sigma of the total (`make mismatch-terms` at 47c4c8d) | project goal 3% | 1.74%, 1.63% | ff_cold |
 | Replica steps that do not fall, 64 codes, both cells | 0 | 0, also in 30 mismatch samples at each corner | every corner |
-| Replica step at 240 ohm | at most 5% | 1.62% to 3.01% | ff_cold |
-| Main device alone, stronger cell | at least 264 ohm | 282.1 ohm | ff, 85 C, 1.98 V |
-| Code 63 with the half finger off, weaker cell | at most 216 ohm | 208.2 ohm | ss_cold |
+| Replica step at 240 ohm | at most 5% | 1.28% to 2.20% | ff_cold |
+| Main device alone, stronger cell | at least 264 ohm | 289.0 ohm, 289.2 ohm at the crossing | ff_cold |
+| Code 63 with the half finger off, weaker cell | at most 216 ohm | 205.3 ohm | ss_cold |
 | Comparator offset, 3 sigma about the mean, 30 samples | within 8 mV | -5.56 mV to +5.17 mV | 0.81 V common mode |
 | Comparator delay at 1 mV overdrive | at most 10 ns | 1.29 ns to 2.97 ns | ss_hot |
 | Ladder vref against OVDD/2 | within 0.2% | -0.018% to +0.008% | ss_cold |
 | Ladder vref, 3 sigma about the mean, 30 samples | within 0.2% | -0.131% to +0.148% | tt |
 | Sense gate on-resistance at OVDD/2 | at most 50 kohm | 0.28 kohm to 2.93 kohm | ss_cold |
 | Clock edges from START to DONE | at most 48 | 37 | every corner |
-| Average OVDD current during calibration | at most 8 mA | 3.07 mA | tt |
-| OVDD current before START | at most 1 uA | 0.0005 uA to 0.024 uA, and 0.86 uA at ff, 85 C, 1.98 V | the crossing |
-| Sense residue at the deciding strobe | at most 0.1 mV | 0.0010 mV | ss_hot |
+| Average OVDD current during calibration | at most 8 mA | 3.02 mA | tt |
+| OVDD current before START | at most 1 uA | 0.0005 uA to 0.027 uA, and 0.93 uA at the crossing | the crossing |
+| Sense residue at the deciding strobe | at most 0.1 mV | 0.0011 mV | ss_hot |
 | Calibrated (codes updated once, in 1 to 62, no ALARM) | 1 | 1 | every corner |
 | Model codes against transistor codes | within 1 LSB | 0 LSB | every corner |
 | Model calibrations with ALARM, or ending at code 0 or 63, 216 to 264 ohm | 0 | 0 | every corner and the crossing |
-| Clock edges of one short calibration, grant to code update (track bench, extracted, at 9b4765f) | at most 16 | 15 | every corner |
-| Tracked codes after a +2.5% reference step against a full calibration's (track bench, extracted, at 9b4765f) | within 1 LSB | 0 LSB | every corner |
-| Comparator reference change across a short calibration's deciding strobes (track bench, extracted, in `.ci/run` at 5d29794) | at most 100 uV | 1.7 uV to 9.0 uV | ss_hot |
-| Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at 071d28e) | at most 1 LSB | 0 LSB; 0 LSB | every corner |
+| Clock edges of one short calibration, grant to code update (track bench, extracted) | at most 16 | 15 | every corner |
+| Tracked codes after a +2.5% reference step against a full calibration's (track bench, extracted) | within 1 LSB | 0 LSB | every corner |
+| Comparator reference change across a short calibration's deciding strobes (track bench, extracted) | at most 100 uV | 1.6 uV to 5.3 uV | ss_cold |
+| Model drift record, -20 C to 85 C and back: pull-up, pull-down error after each short calibration (`make model-parameters` at b31c2e8) | at most 1 LSB | 0 LSB; 0 LSB | every corner |
 | Model drift record, short calibrations with ALARM | 0 | 0 | every corner |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | |
-| Top: pull-up error, whole extracted rawl_analog (`signoff sim signoff/core.toml calibrate` at 071d28e) | within 7% | -1.13% to +0.61%, equal to the leaf cells' | ff_cold |
-| Top: pull-down error, whole extracted rawl_analog (same run) | within 14% | -1.87% to +0.21%, equal to the leaf cells' | ff_cold |
-| Top: drawn straps' shift of the pull-up and pull-down balance (`signoff sim signoff/core.toml straps` at 071d28e) | within 0.2% | -0.0033% to -0.0017% | ss_hot |
-| Routed state machine, worst slack with 5% derate (`make flow` at 071d28e) | at least 0 | 0.904 ns slow, 0.264 ns fast (hold) | fast |
+| Top: pull-up error, whole extracted rawl_analog | within 7% | -0.17% to +0.63%, equal to the leaf cells' | ss_cold |
+| Top: pull-down error, whole extracted rawl_analog | within 14% | +0.18% to +0.56%, equal to the leaf cells' | tt |
+| Top: drawn straps' shift of the pull-up and pull-down balance | within 0.2% | -0.00074% to -0.00038% | ss_hot |
+| Routed state machine, worst slack with 5% derate (`make flow` at 3889e8a) | at least 0 | 1.172 ns slow, 0.346 ns fast (hold) | fast |
 | Routing DRC, unrouted nets, antenna violations | 0 | 0 | |
 
-The codes found are 18 and 20 at tt, 34 and 49 at ss_hot, 7 and 5 at ff_cold, and 50 and 27 at
+The codes found are 20 and 21 at tt, 36 and 44 at ss_hot, 8 and 7 at ff_cold, and 47 and 26 at
 ss_cold, and the real-number model finds the same codes at every corner. Over 216 to 264 ohm no
-code is 0 or 63, so a one-step update always has a step left. The five drawn cells total
-9940 um^2, every one clean in KLayout's and Magic's DRC and matched in LVS, and the replicas'
-shared straps are 0.35 to 0.38 ohm from the farthest finger to the pin. rawl_analog places the
-five cells in 145.5 um x 134.0 um (19,497 um^2), clean in KLayout's and Magic's DRC, matched in
-LVS with its three metal4 strap resistors, with a LEF abstract written by Magic (`signoff run
-signoff/core.toml` in `.ci/run` at fe5ae35). On the extracted top the straps are 5.7 mohm to ZQ
-and 7.0 mohm each side of npd at tt (`signoff sim signoff/core.toml straps` at 071d28e). Its 26 logic pins sit on its bottom edge in rawl_fsm's port
+code is 0 or 63, so a one-step update always has a step left. Every replica finger is a unit leg,
+a transistor finger with its own poly resistor on its drain side, which holds the driver's
+resistance inside DDR3's output-driver table and cuts the legs' corner spread from 2.3 to 1.8.
+The five drawn cells total 12,866 um^2, every one clean in KLayout's and Magic's DRC and matched
+in LVS, and the replicas' shared straps are 0.26 ohm (pull-up) and 0.32 ohm (pull-down) from the
+farthest leg to the pin. rawl_analog places the five cells in 161.5 um x 156.0 um
+(25,194 um^2), clean in KLayout's and Magic's DRC, matched in LVS with 796 devices and its three
+metal4 strap resistors, with a LEF abstract written by Magic (`signoff run signoff/core.toml
+--only drc,lvs,lef,pex` at 47c4c8d). On the extracted top the straps are 1.3 mohm to ZQ and
+2.0 mohm each side of npd at tt. Its 26 logic pins sit on its bottom edge in rawl_fsm's port
 order at 0.46 um, and the flow puts the state machine's on its top edge in the same order. The
-routed state machine (`make flow` at 071d28e) is 741 cells in a core of 11962 um^2 and, with its
-clocks gated, draws 3.41 uA in idle with TRACK low and 7.15 uA with TRACK high between short
-calibrations, more than the plan's estimate of under 4 uA, which left out the two synchronisers
-and the tracking mode's clock tree. A route of 2 ohm between the ZQ pin and the pad moves the
-balance by +0.83% and a ground offset of 10 mV by -1.2% at 1.62 V (by hand), so the datasheet
-asks for at most 0.5 ohm and a VSS strap of the macro's own. On the extracted top, 2 ohm moved
-both codes one step at tt, 10 mV moved none at ss_hot and 20 mV moved both by one (`make
-zq-route` and `make ground-offset` at fbd28d8). Off the locked corners,
-`make crossings` runs the replica, offset and calibrate benches at eight crossings
-(`doc/runs/crossings.rst`), and `signoff/crossing.toml` keeps the fast, hot, high-supply crossing
-in CI.
+routed state machine (`make flow` at 3889e8a) is 762 cells in a core of 11962 um^2 and, with
+its clocks gated, draws 3.42 uA in idle with TRACK low and 7.17 uA with TRACK high between
+short calibrations, more than the plan's estimate of under 4 uA, which left out the
+synchronisers and the tracking mode's clock tree (the datasheet gives the breakdown). A route of
+2 ohm between the ZQ pin and the pad moves the balance by +0.83% and a ground offset of 10 mV by
+-1.2% at 1.62 V (by hand), so the datasheet asks for at most 0.5 ohm and a VSS strap of the
+macro's own. On the extracted top, 2 ohm moved both codes one step at tt and 10 mV moved both by
+one at ss_hot (`make zq-route` and `make ground-offset` at 3889e8a). Off the locked corners, `make crossings` runs the replica, offset and
+calibrate benches at eight crossings (`doc/runs/crossings.rst`), and `signoff/crossing.toml`
+keeps the fast, hot, high-supply crossing in CI.
 
 ![The drawn analog top, rawl_analog](doc/top.png)
 
@@ -139,7 +147,7 @@ and changes both codes on the edge that ends the window.
 ## Use
 
 ```
-make calibrate     # one calibration at tt: codes, pull-up and pull-down errors
+make calibrate     # one calibration at tt: codes, pull-up and pull-down errors, driver resistance
 make check         # builds from source, runs the sign-off and the tests, prints signoff/pending
 ```
 
@@ -152,12 +160,12 @@ redraws `doc/flow.png`. `make model-parameters` rewrites the model's parameters 
 corners in `model/parameters/`, which the logic bench reads, and `make plots` redraws the
 datasheet's curves. Eight longer runs are recorded in `doc/runs/` rather than run in CI:
 `make zq-open` (the calibration with ZQ left open), `make crossings` (the benches at the
-crossings between the locked corners), `make mismatch-ff-cold` (the calibration over
-10 mismatch samples at ff_cold, the corner with the largest step), `make noise` (the
-comparator's noise estimate), `make sense-load` (the load on vsen behind the sense row) and
-`make ron` (the driver resistance at 0.2, 0.5 and 0.8 OVDD at each corner's calibrated codes),
-`make zq-route` (the drawn top with 2 ohm between the ZQ pin and the pad) and `make
-ground-offset` (the drawn top at ss_hot with its VSS 10 mV and 20 mV above the reference's
+crossings between the locked corners), `make noise` (the
+comparator's noise estimate), `make sense-load` (the load on vsen behind the sense row),
+`make unit-leg` (one unit leg of each replica against output voltage), `make mismatch-terms`
+(the pull-up error split into the driver-copy and search terms over 30 mismatch samples at
+ff_cold and at ff, 85 C, 1.98 V), `make zq-route` (the drawn top with 2 ohm between the ZQ pin
+and the pad) and `make ground-offset` (the drawn top at ss_hot with its VSS 10 mV and 20 mV above the reference's
 ground).
 
 ## Requirements
@@ -177,12 +185,12 @@ ground).
 
 | Path | Content |
 |---|---|
-| `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its wire estimates |
-| `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`, `rawl_sense.py`, `rawl_preplica.py`, and `rawl_nreplica.py`, which reuses the pull-up's array), `primitives.py` with the drawing functions they share, and `plot.py`, which draws `doc/core.png` |
+| `spice/` | one subcircuit a block: `rawl_preplica`, `rawl_nreplica`, `rawl_sense`, `rawl_ladder`, `rawl_comparator`, and the top `rawl_analog` with its three strap resistors |
+| `layout/` | one klayout.db script a drawn cell (`rawl_comparator.py`, `rawl_ladder.py`, `rawl_sense.py`, `rawl_preplica.py`, and `rawl_nreplica.py`, which reuses the pull-up's array, and `rawl_analog.py`, the top), `primitives.py` with the drawing functions they share, the replicas' unit leg among them, `lef.tcl`, which writes the top's abstract with Magic, and `plot.py`, which draws `doc/core.png` and `doc/top.png` |
 | `rtl/` | `rawl_fsm.sv`, the state machine, `rawl_clock_gate.sv`, its clock gate, and `rawl_cosim.sv`, its d_cosim wrapper |
 | `model/` | `rawl_model.sv`, the real-number model, and the parameters that `make model-parameters` writes |
-| `bench/` | the calibrate, track, replica, offset, ladder, sense, sense load, wiring, driver resistance and noise decks, `calibrate_post.py` and `track_post.py` for the calibrate and track benches' digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`, `model_drift.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`), `harness.svh`, the clock, reset, host, controller and model searches that those testbenches share, and `crossings.toml` for `make crossings` |
+| `bench/` | the calibrate, track, replica, unit-leg, offset, ladder, sense, sense load, wiring, straps and noise decks, `calibrate_post.py` and `track_post.py` for the calibrate and track benches' digital figures and sense residue, the model bench (`model.py`, `model_sweep.sv`, `model_drift.sv`), the logic bench (`logic.sh`, `logic_tb.sv`, `logic_reset_tb.sv`), `harness.svh`, the clock, reset, host, controller and model searches that those testbenches share, and `crossings.toml` for `make crossings` |
 | `flow/` | the OpenROAD flow's configuration and constraints, `run.sh`, the per-corner timing and power script, the report reader and the plot |
-| `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the five drawn cells, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
-| `tests/` | tests of `calibrate_post.py`, `track_post.py`, the model, the model bench, the logic bench and its mutants, the state machine's synthesis, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
-| `doc/` | the datasheet with its plots, the design review, the failure log and recorded runs |
+| `signoff/` | `rawl.toml` with the locked `rawl.limits.toml`, `core.toml` for the five drawn cells and the drawn top, `crossing.toml` for the fast, hot, high-supply crossing, and `pending` |
+| `tests/` | tests of `calibrate_post.py`, `track_post.py`, the mismatch-term record, the model, the model bench, the logic bench and its mutants, the state machine's synthesis, the flow's report reader and the plots, known-answer tests of the decks on stand-in cells, cases and planted faults |
+| `doc/` | the datasheet with its plots, the design review, the failure log, recorded runs, and the scripts that make the plots, the wire-load table and the mismatch-term record |
