@@ -106,11 +106,17 @@ def violations(route_metrics, unrouted_report):
             + unrouted_nets(unrouted_report))
 
 
-def supply_current_ua(path):
-    """Total power of report_power over the typical supply, in uA."""
+def total_power(path):
+    """Total power of report_power in W, and the figure as printed."""
     text = read_text(path)
     columns = single_match(r"^Total((?:\s+\S+){4})\s+[\d.]+%\s*$", text, path, "total power line")
-    power = finite(columns.split()[3], path, "total power")
+    printed = columns.split()[3]
+    return finite(printed, path, "total power"), printed
+
+
+def supply_current_ua(path):
+    """Total power of report_power over the typical supply, in uA."""
+    power, _ = total_power(path)
     if power <= 0:
         raise ReportError(f"{path}: total power is {power}")
     return power / TYPICAL_SUPPLY_V * 1e6
@@ -172,11 +178,8 @@ def grouped_current_ua(path, groups=TRACK_GROUPS):
             raise ReportError(f"{path}: instance {name} is in {where}")
         totals[found[0]] += power
 
-    text = read_text(path)
-    column = single_match(r"^Total(?:\s+\S+){3}\s+(\S+)\s+[\d.]+%\s*$", text, path,
-                          "total power line")
-    total = finite(column, path, "total power")
-    if abs(sum(totals.values()) - total) > bound + half_unit(column):
+    total, printed = total_power(path)
+    if abs(sum(totals.values()) - total) > bound + half_unit(printed):
         raise ReportError(f"{path}: instances sum to {sum(totals.values()):.5g} W against a total "
                           f"of {total:.5g} W")
     return {group: power / TYPICAL_SUPPLY_V * 1e6 for group, power in totals.items()}

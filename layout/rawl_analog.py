@@ -1,4 +1,9 @@
-from primitives import centred, instance, label, pin, rect, save, stack, start, track, trunk, via1, via2, via3
+import os
+
+import klayout.db as db
+
+from primitives import (
+    LAYERS, OUTPUT, centred, instance, label, pin, rect, save, stack, start, track, trunk, via1, via2, via3)
 
 # logic pins, in rawl_fsm's port order from left to right
 LOGIC = (["clk", "cmp"] + [f"pua_on{bit}" for bit in range(6, -1, -1)]
@@ -9,11 +14,29 @@ PIN_PITCH = 0.46
 CHANNEL_Y = 1.2
 CHANNEL_PITCH = 0.68
 
+
+def replica_outline(name):
+    """right edge, out spine's span and source spine's top of a drawn replica, about its origin
+
+    Its metal4 is two nets, the out spine left of the origin with its bands and the source
+    spine on the right edge with its bands, so each is one merged polygon.
+    """
+    source = db.Layout()
+    source.read(os.path.join(OUTPUT, name + ".gds"))
+    cell = source.top_cell()
+    metal4 = db.Region(cell.begin_shapes_rec(source.layer(*LAYERS["met4"]))).merged()
+    boxes = [polygon.bbox().to_dtype(source.dbu) for polygon in metal4.each()]
+    outs = [box for box in boxes if box.left < 0]
+    sources = [box for box in boxes if box.left >= 0]
+    if len(outs) != 1 or len(sources) != 1:
+        raise ValueError(f"{name}: metal4 is not one out net and one source net")
+    return cell.dbbox().right, (outs[0].bottom, outs[0].top), sources[0].top
+
+
 # replica cells about their origin: the out spine left of it, the source spine on the right edge
 SPINE = 2.5
-P_RIGHT, N_RIGHT = 39.58, 58.87
-P_OUT, N_OUT = (15.08, 50.79), (15.83, 55.29)
-P_SOURCE_TOP, N_SOURCE_TOP = 43.71, 47.46
+P_RIGHT, P_OUT, P_SOURCE_TOP = replica_outline("rawl_preplica")
+N_RIGHT, N_OUT, N_SOURCE_TOP = replica_outline("rawl_nreplica")
 
 # row of replicas: A on the pad side, B mirrored so that its source meets A's and its output faces C's
 # rza is 1 um long from the ZQ pin to A's out spine, rnb and rnc 1.5 um each side of npd's 2 um tap

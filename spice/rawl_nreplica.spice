@@ -74,7 +74,7 @@ xpoly out drain vss sky130_fd_pr__res_high_po_0p35 l=6.5 $ 7.4 kohm at tt; with 
 * series pair of unit legs, near half a unit
 .subckt rawl_nreplica_half out gate vss
 xupper_finger upper gate middle vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.7 nf=1 ad=0.198 as=0.198 pd=1.86 ps=1.86 $ the upper leg written out, its body on the substrate and not on middle
-xupper_poly out upper vss sky130_fd_pr__res_high_po_0p35 l=6.5
+xupper_poly out upper vss sky130_fd_pr__res_high_po_0p35 l=6.5 $ the unit leg's poly, as in rawl_nreplica_leg1
 xlower middle gate vss rawl_nreplica_leg1
 .ends
 

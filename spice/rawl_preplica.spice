@@ -59,7 +59,7 @@ xpoly drain out ovdd sky130_fd_pr__res_high_po_0p35 l=5 $ 5.9 kohm at tt; the le
 .subckt rawl_preplica_half ovdd out gate
 xupper ovdd middle gate rawl_preplica_leg1
 xlower_finger lower gate middle ovdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.16 nf=1 ad=0.198 as=0.198 pd=1.86 ps=1.86 $ the lower leg written out, its body on the well and not on middle
-xlower_poly lower out ovdd sky130_fd_pr__res_high_po_0p35 l=5
+xlower_poly lower out ovdd sky130_fd_pr__res_high_po_0p35 l=5 $ the unit leg's poly, as in rawl_preplica_leg1
 .ends
 
 .subckt rawl_preplica_leg2 ovdd out gate
