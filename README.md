@@ -121,7 +121,7 @@ keeps the fast, hot, high-supply crossing in CI.
 | ZQ | analog | pad to the 240 ohm, 1% reference to VSS |
 | CLK | in | 10 MHz; gated inside after DONE, so that only the reset and START synchronisers run |
 | RST_N | in | asynchronous reset, released through two flip-flops; codes 100000, DONE and ALARM low |
-| START | in | a synchronised rising edge begins one full calibration and clears DONE and ALARM |
+| START | in | a synchronised rising edge begins one full calibration and clears DONE and ALARM. START must be low at the third rising CLK edge after RST_N rises. |
 | TRACK | in | high enables background tracking after a full calibration without ALARM |
 | SHORT_START | in | a synchronised rising edge requests one short calibration while TRACK is high |
 | INTERVAL[3:0] | in | a short calibration is requested every 2^(10 + INTERVAL) cycles while TRACK is high (0 to 9) |
@@ -135,9 +135,10 @@ keeps the fast, hot, high-supply crossing in CI.
 
 START must be given while the interface idles. The host raises START and waits for the rising
 edge of DONE. START held high after a run never starts another one, and an edge during a run is
-ignored. DONE rises on the 37th rising clock edge after START rises, or on the 22nd after an
-out-of-range pull-up search, when the pull-down search is skipped (`doc/datasheet.rst` gives the
-phases).
+ignored. START must still be low at the third rising CLK edge after RST_N rises, or its rise is
+not an edge and starts nothing. DONE rises on the 37th rising clock edge after START rises, or on
+the 22nd after an out-of-range pull-up search, when the pull-down search is skipped
+(`doc/datasheet.rst` gives the phases).
 
 While TRACK is high, short calibrations move each code by at most one step between full
 calibrations. Each runs inside a window that the memory controller grants through a four-phase
