@@ -135,12 +135,13 @@ counted from the first edge after START rises to the edge that raises DONE, or 3
 Each bit is set at a rising edge. The comparator strobes at the falling edge in the middle of
 the bit's second cycle, and the decision is registered at the next rising edge, so ZQ and npd have
 150 ns to settle before they are read. When the pull-up search ends out of range, the pull-down search is
-skipped and DONE rises at the 22nd edge. START held high after DONE starts nothing, a START edge
-during a calibration is ignored. START must still be low at the third rising CLK edge after RST_N
-rises, because the START synchroniser is held until the reset has passed its two flip-flops. A
-START that rose earlier is not an edge and starts nothing. The logic bench (``bench/logic_tb.sv``)
-checks START held high after DONE, a START edge during a calibration and START already high when
-RST_N rises; it does not check a START that rises in the first two CLK cycles after RST_N rises.
+skipped and DONE rises at the 22nd edge. START held high after DONE starts nothing, and a START
+edge during a calibration is ignored. START must still be low at the third rising CLK edge after
+RST_N rises, because the START synchroniser is held until the reset has passed its two
+flip-flops. A START that rose earlier is not an edge and starts nothing. The logic bench
+(``bench/logic_tb.sv``) checks START held high after DONE, a START edge during a calibration and
+START already high when RST_N rises; it does not check a START that rises in the first two CLK
+cycles after RST_N rises.
 
 The codes change on exactly one clock edge, so the drivers never see a half-updated code such as
 000000 during the 011111 to 100000 step. After DONE the analog blocks are off and the state

@@ -301,7 +301,8 @@ START given before reset was released
    The first deck raised START 170 ns after RST_N, before the reset synchroniser had released
    the state machine, so START was already high when the synchroniser came out of reset and no
    run began. This is the intended handshake (only a rising edge starts a run). The bench now
-   raises START 370 ns after RST_N, after the third rising CLK edge since RST_N rose.
+   raises START 370 ns after RST_N (its vrst and vstart sources), after the third rising CLK
+   edge since RST_N rose.
 
 Waveform file written to the file-system root
    ``SIGNOFF_DIR`` is set for the post script but not inside ngspice, so the deck's first
