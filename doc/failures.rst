@@ -388,3 +388,12 @@ Package install refused by an externally managed python3
    "externally-managed-environment". ``.ci/run`` now makes a virtual environment in
    ``build/python``, installs the two packages there and puts it first in PATH, so that the
    tests and the benches' post scripts run with it whichever python3 the machine has.
+
+CI past 40 minutes on the flow's detail route
+   A clean-clone run of ``.ci/run`` with PATH=/usr/local/bin:/usr/bin:/bin took 2412 s at commit
+   6958794. The flow was the last bench of ``signoff/rawl.toml`` to end: its detail route spent
+   8 min 13 s to 10 min 29 s of one iteration clearing its last 16 met1 and met2 violations on
+   two threads, and 11 min 42 s to 13 min 46 s in all, over four CI runs of 0ff969a and
+   6958794. The flow now runs on four threads (``NUM_CORES`` in ``flow/config.mk``). Run alone
+   at 6958794 with four threads, the flow took 597 s and its route 8 min 4 s, and its routed DEF
+   was the same as that CI run's.

@@ -30,7 +30,9 @@ export PLACE_DENSITY = 0.65
 export IO_CONSTRAINTS = $(RAWL_FLOW)/pins.tcl
 export PLACE_PINS_ARGS = -min_distance 1 -min_distance_in_tracks
 
-export NUM_CORES = 2
+# four threads: the detail route spends most of its time clearing its last 16 violations, and
+# with two threads that took 12 minutes of a CI run; the routed DEF is the same with two or four
+export NUM_CORES = 4
 
 # clock tree
 # the ungated part of the tree toggles in idle, so it is built of small buffers with no latency balancing
